@@ -1,0 +1,1 @@
+"""BLETA measurement software."""

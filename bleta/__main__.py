@@ -1,0 +1,7 @@
+"""Command line entry."""
+
+import sys
+
+from bleta.cli import main
+
+sys.exit(main())

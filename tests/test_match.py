@@ -1,0 +1,119 @@
+"""Tree against direct figures"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bleta import deck
+from bleta.finder import CurveError
+from bleta.match import DISAGREEMENT_MV, evaluate, figures
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.62
+
+
+def write_sweep(folder, metric, row, column, side, mode, trip, start_ok=True, other_line=0.002):
+    """A wrdata file as the bench writes it, with the hold and a 0.5 mV ramp."""
+    step = 0.0005
+    ramp = np.round(np.arange(0, VDD + step / 2, step), 9)
+    time = np.concatenate(([0.0], deck.HOLD + ramp / deck.RAMP_RATE))
+    if metric == "srrv":
+        supply = np.concatenate(([VDD], VDD - ramp))
+        force = 40e-6 * (0.6 + 0.4 * supply / VDD)
+        flipped = supply < trip if trip is not None else np.zeros_like(supply, bool)
+        column_name = "v(vddc)"
+    else:
+        supply = np.concatenate(([0.0], ramp))
+        force = 1e-12 + 80e-6 * np.clip(supply - 0.45, 0, None) ** 1.3
+        flipped = supply > trip if trip is not None else np.zeros_like(supply, bool)
+        column_name = "v(vwl)"
+    force = np.where(flipped, 2e-8, force)
+    low = np.where(flipped, VDD, 0.1) if start_ok else np.full_like(supply, VDD)
+    high = np.where(flipped, 0.05, VDD) if start_ok else np.full_like(supply, 0.05)
+    node = deck.measured_node(side)
+    names = ["time", column_name, "force", deck.storage_node(row, column, node),
+             deck.storage_node(row, column, "qb" if node == "q" else "q")]
+    table = [time, supply, force, low, high]
+    if metric == "wwtv":
+        names.append(f"v({deck.line_net('blc' if side == 'bl' else 'bl', column)})")
+        table.append(np.full_like(supply, other_line))
+    with open(Path(folder) / deck.curve_name(metric, row, column, side, mode), "w") as out:
+        out.write(" " + "  ".join(names) + "\n")
+        for values in zip(*table):
+            out.write(" " + "  ".join(f"{v:.10e}" for v in values) + "\n")
+
+
+def write_all(folder, metric, trips):
+    for (row, column) in deck.NAMED_CELLS:
+        for side in ("bl", "blc"):
+            for mode in ("tree", "direct"):
+                write_sweep(folder, metric, row, column, side, mode, trips(row, column, side, mode))
+
+
+def test_srrv_match_within_a_millivolt(tmp_path):
+    write_all(tmp_path, "srrv", lambda r, c, s, m: 0.700 + (0.004 if m == "direct" and r == 3 else 0.0)
+              + (0.02 if s == "blc" else 0.0))
+    report = evaluate(tmp_path, "srrv", VDD, progress=print)
+    assert report.diff_mv == pytest.approx(4.0, abs=1.0)
+    assert report.minimum_mv == pytest.approx(VDD * 1e3 - 720.0 - 4.0, abs=1.0)
+    assert "diff_mv = " in figures(report)[0]
+
+
+def test_wwtv_write_failure_both_agree(tmp_path):
+    def trips(row, column, side, mode):
+        if (row, column) == (12, 0) and side == "blc":
+            return None
+        return 1.30
+    write_all(tmp_path, "wwtv", trips)
+    report = evaluate(tmp_path, "wwtv", VDD, progress=print)
+    assert report.diff_mv == pytest.approx(0.0, abs=1.0)
+    assert report.failures == 1
+    assert report.minimum_mv == pytest.approx(320.0, abs=1.0)
+    lines = figures(report)
+    assert "write_failures = 1" in lines
+    assert "blc_mv = 2.000" in lines
+
+
+def test_wwtv_disagreement_is_large(tmp_path):
+    def trips(row, column, side, mode):
+        if (row, column) == (15, 15) and side == "bl" and mode == "direct":
+            return None
+        return 1.30
+    write_all(tmp_path, "wwtv", trips)
+    report = evaluate(tmp_path, "wwtv", VDD)
+    assert report.diff_mv == DISAGREEMENT_MV
+
+
+def test_wrong_start_state_fails(tmp_path):
+    write_all(tmp_path, "srrv", lambda r, c, s, m: 0.7)
+    write_sweep(tmp_path, "srrv", 3, 7, "blc", "tree", 0.7, start_ok=False)
+    with pytest.raises(CurveError, match="did not start"):
+        evaluate(tmp_path, "srrv", VDD)
+
+
+def post(tmp_path, metric):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, "benches/match_post.py", "--metric", metric], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+def test_post_script_prints_figures(tmp_path):
+    write_all(tmp_path, "wwtv", lambda r, c, s, m: 1.30)
+    result = post(tmp_path, "wwtv")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("diff_mv = ")
+    assert all(" = " in line for line in lines)
+
+
+def test_post_script_fails_on_missing_curve(tmp_path):
+    write_all(tmp_path, "srrv", lambda r, c, s, m: 0.7)
+    (tmp_path / deck.curve_name("srrv", 15, 15, "blc", "direct")).unlink()
+    result = post(tmp_path, "srrv")
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+    assert result.stdout == ""
