@@ -5,15 +5,17 @@ CELL ?= r3c7
 SIDE ?=
 CORNER ?= tt
 TEMP ?=
+ROOT ?=
 PYTHON ?= python3
 
+BLETA = $(PYTHON) -m bleta $(if $(ROOT),--root $(ROOT))
 SWEEP_OPTIONS = --metric $(METRIC) --cell $(CELL) --corner $(CORNER) $(if $(SIDE),--side $(SIDE)) $(if $(TEMP),--temp $(TEMP))
 LEAK_OPTIONS = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 .PHONY: sweep leak
 
 sweep:
-	$(PYTHON) -m bleta sweep $(SWEEP_OPTIONS)
+	$(BLETA) sweep $(SWEEP_OPTIONS)
 
 leak:
-	$(PYTHON) -m bleta leak $(LEAK_OPTIONS)
+	$(BLETA) leak $(LEAK_OPTIONS)

@@ -1,6 +1,6 @@
 * current error from the force pad to the bit-line
 
-.option reltol=1e-7 abstol=1e-15 vntol=1e-10 gmin=1e-15
+.option reltol=1e-5 abstol=1e-15 vntol=1e-9 gmin=1e-15
 .include $ROOT/spice/mux_slice.spice
 .include $ROOT/spice/bl_mux.spice
 .include $ROOT/benches/lib/smu.spice
@@ -99,18 +99,23 @@ Vdrive drive 0 0
 .control
 set num_threads=1
 set worstv = 0
+
+* The SMU loop is an integrator, so each case is a settled transient: an operating point of the
+* loop can fall back to a transient op that stops before the integrator settles.
 foreach iu 1 10 100
   foreach dir -1 1
     let vd = 0.9 + $dir * $iu * 1e-6 * 5e3
     alter vdrive dc = $&vd
-    op
-    let iforce = v(imon) / 1e4
-    let iline = i(vmeter)
+    tran 1u 400u
+    let last = length(time) - 1
+    let iforce = v(imon)[last] / 1e4
+    let iline = i(vmeter)[last]
     let e = abs((iforce - iline) / iline) * 100
     echo "case $iu uA $dir: force $&iforce line $&iline error $&e %"
     if e > $worstv
       set worstv = $&e
     end
+    destroy all
   end
 end
 let error_pct = $worstv

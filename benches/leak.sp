@@ -1,6 +1,7 @@
 * off leakage into the selected path
 
-.option reltol=1e-7 abstol=1e-15 vntol=1e-10 gmin=1e-15
+* tight current tolerance and a small gmin: the figure is a nanoampere sum
+.option abstol=1e-15 gmin=1e-15
 .include $ROOT/spice/mux_slice.spice
 .include $ROOT/spice/bl_mux.spice
 

@@ -29,7 +29,11 @@ set num_threads=1
 op
 let ip = -i(vonb)
 set pullup = $&ip
-alter vin_m dc = {vdd}
+let vdd_level = v(vdd_rail)
+let vddh_level = v(vddh_rail)
+set vdd_level = $&vdd_level
+set vddh_level = $&vddh_level
+alter vin_m dc = $vdd_level
 op
 let idiff = -i(vonb)
 let margin = ($pullup - idiff) / $pullup
@@ -38,10 +42,12 @@ echo "margin = $&margin"
 * turn-on and turn-off edges
 alter vin_m dc = 0
 tran 0.2n 600n
-meas tran t_in_rise when v(in)={vdd/2} rise=1
-meas tran t_on_rise when v(on)={0.9*vddh} rise=1
-meas tran t_in_fall when v(in)={vdd/2} fall=1
-meas tran t_onb_rise when v(onb)={0.9*vddh} rise=1
+let half = $vdd_level / 2
+let high = 0.9 * $vddh_level
+meas tran t_in_rise when v(in)=$&half rise=1
+meas tran t_on_rise when v(on)=$&high rise=1
+meas tran t_in_fall when v(in)=$&half fall=1
+meas tran t_onb_rise when v(onb)=$&high rise=1
 let t_on_ns = (t_on_rise - t_in_rise)*1e9
 let t_off_ns = (t_onb_rise - t_in_fall)*1e9
 echo "t_on_ns = $&t_on_ns"

@@ -1,6 +1,5 @@
 * force-path resistance over the bit-line range
 
-.option reltol=1e-7 abstol=1e-15 vntol=1e-10 gmin=1e-15
 .include $ROOT/spice/mux_slice.spice
 .include $ROOT/spice/bl_mux.spice
 

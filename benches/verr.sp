@@ -1,6 +1,6 @@
 * bit-line voltage error at the sense pad
 
-.option reltol=1e-7 abstol=1e-15 vntol=1e-10 gmin=1e-15
+.option reltol=1e-5 abstol=1e-15 vntol=1e-9 gmin=1e-15
 .include $ROOT/spice/mux_slice.spice
 .include $ROOT/spice/bl_mux.spice
 .include $ROOT/benches/lib/smu.spice
@@ -98,20 +98,24 @@ Vdrive drive 0 0
 
 .control
 set num_threads=1
-let worst = 0
+set worstv = 0
+
+* The SMU loop is an integrator, so each case is a settled transient: an operating point of the
+* loop can fall back to a transient op that stops before the integrator settles.
 foreach vs 0.3 0.9 1.5
   foreach dir -1 1
     alter vset dc = $vs
     let vd = $vs + $dir * 0.5
     alter vdrive dc = $&vd
-    op
-    let e = abs(v(sense) - v(bl0)) * 1000
-    let i_ua = i(vmeter) * 1e6
+    tran 1u 400u
+    let last = length(time) - 1
+    let e = abs(v(sense)[last] - v(bl0)[last]) * 1000
+    let i_ua = i(vmeter)[last] * 1e6
     echo "case $vs $dir: error $&e mV at $&i_ua uA"
-    if e > worst
-      let worst = e
+    if e > $worstv
+      set worstv = $&e
     end
-    set worstv = $&worst
+    destroy all
   end
 end
 let error_mv = $worstv

@@ -157,7 +157,7 @@ def command_leak(args):
 
 def command_bench(args):
     check_metric_name(args.metric)
-    text = deck.deck(args.metric)
+    text = deck.bench(args.metric)
     if args.out:
         Path(args.out).write_text(text)
         say(f"wrote {args.out}")

@@ -43,6 +43,9 @@ SPICEINIT = (
     "set ngbehavior=hsa",
 )
 
+# kit standard cells, for the logic input buffers of bleta_top
+STANDARD_CELLS = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
 MODEL_FILES = (
     "models_global.spice", "models_fet.spice", "models_bjt.spice", "models_diodes.spice",
     "models_resistors.spice", "models_capacitors.spice",
@@ -75,7 +78,11 @@ def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CornerError("PDK_ROOT is not set")
-    combined = Path(root) / "sky130A" / "libs.tech" / "combined"
+    return Path(root)
+
+
+def model_root():
+    combined = pdk_root() / "sky130A" / "libs.tech" / "combined"
     if not combined.is_dir():
         raise CornerError(f"kit models not found at {combined}")
     return combined
@@ -93,7 +100,7 @@ def format_number(value):
 
 def header(corner, seed=1, mismatch=False):
     """Model, temperature and parameter lines for a stand-alone ngspice run."""
-    combined = pdk_root()
+    combined = model_root()
     continuous = combined / "continuous"
     corner_dir = combined / "corners"
     res, cap, rescap = rescap_files(corner.rescap)
@@ -122,8 +129,16 @@ def header(corner, seed=1, mismatch=False):
         f".temp {format_number(corner.temp)}",
         f".param vdd={corner.vdd}",
         f".param vddh={corner.vddh}",
+        f".include {standard_cells()}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def standard_cells():
+    path = pdk_root().joinpath(*STANDARD_CELLS)
+    if not path.is_file():
+        raise CornerError(f"standard cells not found at {path}")
+    return path
 
 
 def join_continuations(text):

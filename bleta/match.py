@@ -1,16 +1,21 @@
 """Tree against direct comparison"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from bleta import deck
 from bleta.curves import read_curve
-from bleta.finder import SIDES, CurveError, Sweep, check_metric, combine, find_trip
+from bleta.finder import SIDES, CurveError, Sweep, Trip, check_metric, combine, find_trip
 
 # a cell that one path flips and the other does not
 DISAGREEMENT_MV = 1000.0
+
+# hold settling, checked over its last 20 us
+SETTLE_SPAN = 20e-6
+SETTLE_RELATIVE = 0.01
+SETTLE_ABSOLUTE = 20e-9
 
 
 @dataclass
@@ -35,10 +40,20 @@ def load_side(folder, metric, row, column, side, mode, vdd, label="schematic"):
         required.append(other_line)
     columns = read_curve(Path(folder) / name, required)
 
-    # Drop the hold before the ramp
-    ramp = columns["time"] >= deck.HOLD * (1 - 1e-6)
+    # Check the hold settled, since each sweep starts from initial conditions
+    time, force = columns["time"], columns["force"]
+    ramp = time >= deck.HOLD * (1 - 1e-6)
     if np.count_nonzero(ramp) < 2:
         raise CurveError(f"{name} ends before its ramp starts")
+    before = time <= (deck.HOLD - SETTLE_SPAN) * (1 + 1e-6)
+    if not np.any(before):
+        raise CurveError(f"{name} holds no point {SETTLE_SPAN * 1e6:g} us before its ramp")
+    settled, earlier = force[ramp][0], force[before][-1]
+    if abs(settled - earlier) > SETTLE_RELATIVE * abs(settled) + SETTLE_ABSOLUTE:
+        raise CurveError(f"{name}: force current still moves at the end of the hold "
+                         f"({earlier * 1e6:.4f} uA to {settled * 1e6:.4f} uA)")
+
+    # Drop the hold before the ramp
     start_low, start_high = columns[measured][ramp][0], columns[opposite][ramp][0]
     if not (start_low < 0.5 * vdd < start_high):
         raise CurveError(f"{name}: cell did not start with '0' on {side} "
@@ -56,10 +71,10 @@ def load_cell(folder, metric, row, column, mode, vdd, label="schematic", sides=S
 
 
 def compare(tree, direct):
-    """Difference in mV between two cell results, 0 when both fail the same way."""
-    if tree.status == "trip" and direct.status == "trip":
+    """Difference in mV between two side results, 0 when neither flips."""
+    if isinstance(tree, Trip) and isinstance(direct, Trip):
         return abs(tree.margin_mv - direct.margin_mv)
-    if tree.status == direct.status:
+    if type(tree) is type(direct):
         return 0.0
     return DISAGREEMENT_MV
 
@@ -72,6 +87,7 @@ class MatchReport:
     failures: int
     other_line_mv: float | None
     lines: list
+    cells: dict = field(default_factory=dict)
 
 
 def evaluate(folder, metric, vdd, label="schematic", cells=deck.NAMED_CELLS, progress=None):
@@ -81,31 +97,39 @@ def evaluate(folder, metric, vdd, label="schematic", cells=deck.NAMED_CELLS, pro
     failures = 0
     other_max = None
     lines = []
+    outcomes = {}
     for row, column in cells:
+        name = deck.cell_name(row, column)
         results = {}
+        sides = {}
         for mode in deck.MODES:
             curves = load_cell(folder, metric, row, column, mode, vdd, label)
-            for curve in curves.values():
+            for side, curve in curves.items():
                 if progress:
-                    progress(f"{deck.cell_name(row, column)} {mode}: {curve.result.describe()}")
+                    progress(f"{name} {mode}: {curve.result.describe()}")
                 if curve.other_line_max is not None:
                     other_max = curve.other_line_max if other_max is None else max(other_max, curve.other_line_max)
+            sides[mode] = {side: curve.result for side, curve in curves.items()}
             results[mode] = combine(metric, curves["bl"].result, curves["blc"].result)
+            outcomes[(name, mode)] = results[mode]
             if results[mode].status == "trip":
                 margins.append(results[mode].margin_mv)
+
+        # Compare each side, tree against direct
+        side_diffs = {side: compare(sides["tree"][side], sides["direct"][side]) for side in SIDES}
+        cell_diff = max(side_diffs.values())
         tree, direct = results["tree"], results["direct"]
-        cell_diff = compare(tree, direct)
-        if tree.failed and direct.failed and cell_diff == 0.0:
+        if tree.failed and direct.failed and tree.status == direct.status:
             failures += 1
         diff = max(diff, cell_diff)
-        line = (f"{deck.cell_name(row, column)}: tree {tree.describe()}, direct {direct.describe()}, "
-                f"diff {cell_diff:.1f} mV")
+        per_side = ", ".join(f"{side} {value:.1f} mV" for side, value in side_diffs.items())
+        line = f"{name}: tree {tree.describe()}, direct {direct.describe()}, diff {per_side}"
         lines.append(line)
         if progress:
             progress(line)
     minimum = min(margins) if margins else None
     other_mv = None if other_max is None else other_max * 1e3
-    return MatchReport(metric, diff, minimum, failures, other_mv, lines)
+    return MatchReport(metric, diff, minimum, failures, other_mv, lines, outcomes)
 
 
 def figures(report):
@@ -118,4 +142,11 @@ def figures(report):
         out.append(f"blc_mv = {report.other_line_mv:.3f}")
     else:
         out.append(f"no_flip_cells = {report.failures}")
+
+    # Give each cell its margin, or a flag where it has none
+    for (cell, mode), result in report.cells.items():
+        if result.status == "trip":
+            out.append(f"{cell}_{mode}_mv = {result.margin_mv:.3f}")
+        else:
+            out.append(f"{cell}_{mode}_{result.status} = 1")
     return out

@@ -1,5 +1,6 @@
 """Command line input checks"""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -50,3 +51,43 @@ def test_bench_deck_on_stdout(tmp_path):
     result = run(tmp_path, "bench", "--metric", "wwtv")
     assert result.returncode == 0
     assert result.stdout.startswith("* WWTV sweeps")
+
+
+def make(tmp_path, target, *settings):
+    tool = shutil.which("make")
+    assert tool, "make not found on PATH"
+    command = [tool, "--no-print-directory", "-f", "sweep.mk", target, f"ROOT={tmp_path}", *settings]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("target, settings, message", [
+    ("sweep", ["METRIC=nokit"], "unknown metric"),
+    ("sweep", ["CELL=r3c16"], "bad cell"),
+    ("sweep", ["CELL=nokit"], "bad cell"),
+    ("sweep", ["METRIC=wwtv", "SIDE=nokit"], "unknown side"),
+    ("sweep", ["CORNER=nokit"], "unknown corner"),
+    ("sweep", ["TEMP=warm"], "not a number"),
+    ("leak", ["CORNER=nokit"], "unknown corner"),
+    ("leak", ["CORNER=ff_hot", "TEMP=400"], "outside"),
+])
+def test_make_rejects_bad_settings(tmp_path, target, settings, message):
+    result = make(tmp_path, target, *settings)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_make_leaves_no_stale_result(tmp_path):
+    # A bad setting must not leave an earlier run's result in place
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "bleta_top.spice").write_text("* stand-in\n")
+    (tmp_path / "benches" / "lib").mkdir(parents=True)
+    (tmp_path / "benches" / "lib" / "smu.spice").write_text("* stand-in\n")
+    earlier = tmp_path / "build" / "sweep" / "srrv_r3c7_bl_blc_tt"
+    earlier.mkdir(parents=True)
+    (earlier / "result.txt").write_text("r3c7 srrv = 1.0 mV on bl (schematic)\n")
+    result = make(tmp_path, "sweep", "SIDE=nokit")
+    assert result.returncode != 0
+    assert "unknown side" in result.stderr
+    assert (earlier / "result.txt").read_text().startswith("r3c7")
+    assert sorted(path.name for path in (tmp_path / "build" / "sweep").iterdir()) == [earlier.name]

@@ -43,6 +43,7 @@ def test_header_mirrors_signoff():
     assert ".param vdd=1.62" in lines
     assert ".param vddh=4.5" in lines
     assert ".option seed=1" in lines
+    assert any(line.endswith("sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice") for line in lines)
     for line in lines:
         if line.startswith(".include"):
             assert os.path.isfile(line.split()[1]), line

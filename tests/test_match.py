@@ -16,22 +16,26 @@ ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.62
 
 
-def write_sweep(folder, metric, row, column, side, mode, trip, start_ok=True, other_line=0.002):
+def write_sweep(folder, metric, row, column, side, mode, trip, start_ok=True, other_line=0.002,
+                settling=0.0):
     """A wrdata file as the bench writes it, with the hold and a 0.5 mV ramp."""
     step = 0.0005
-    ramp = np.round(np.arange(0, VDD + step / 2, step), 9)
-    time = np.concatenate(([0.0], deck.HOLD + ramp / deck.RAMP_RATE))
+    ramp = np.round(np.arange(step, VDD + step / 2, step), 9)
+    hold = np.round(np.arange(0, deck.HOLD * (1 + 1e-9), deck.OUTPUT_STEP), 12)
+    time = np.concatenate((hold, deck.HOLD + ramp / deck.RAMP_RATE))
     if metric == "srrv":
-        supply = np.concatenate(([VDD], VDD - ramp))
+        supply = np.concatenate((np.full_like(hold, VDD), VDD - ramp))
         force = 40e-6 * (0.6 + 0.4 * supply / VDD)
         flipped = supply < trip if trip is not None else np.zeros_like(supply, bool)
         column_name = "v(vddc)"
     else:
-        supply = np.concatenate(([0.0], ramp))
+        supply = np.concatenate((np.zeros_like(hold), ramp))
         force = 1e-12 + 80e-6 * np.clip(supply - 0.45, 0, None) ** 1.3
         flipped = supply > trip if trip is not None else np.zeros_like(supply, bool)
         column_name = "v(vwl)"
     force = np.where(flipped, 2e-8, force)
+    # Let the hold end on a current still moving by the given fraction
+    force = force * (1 + settling * np.clip(1 - time / deck.HOLD, 0, None))
     low = np.where(flipped, VDD, 0.1) if start_ok else np.full_like(supply, VDD)
     high = np.where(flipped, 0.05, VDD) if start_ok else np.full_like(supply, 0.05)
     node = deck.measured_node(side)
@@ -61,6 +65,36 @@ def test_srrv_match_within_a_millivolt(tmp_path):
     assert report.diff_mv == pytest.approx(4.0, abs=1.0)
     assert report.minimum_mv == pytest.approx(VDD * 1e3 - 720.0 - 4.0, abs=1.0)
     assert "diff_mv = " in figures(report)[0]
+
+
+def test_diff_compares_each_side(tmp_path):
+    # A direct blc trip 6 mV off hides behind the weaker bl side in the cell margins
+    write_all(tmp_path, "srrv", lambda r, c, s, m: 0.720 if s == "bl" else
+              (0.700 + (0.006 if m == "direct" and r == 12 else 0.0)))
+    report = evaluate(tmp_path, "srrv", VDD)
+    assert report.diff_mv == pytest.approx(6.0, abs=1.0)
+
+
+def test_figures_give_each_cell(tmp_path):
+    def trips(row, column, side, mode):
+        if (row, column) == (3, 7) and side == "bl":
+            return None
+        return 1.30
+    write_all(tmp_path, "wwtv", trips)
+    lines = figures(evaluate(tmp_path, "wwtv", VDD))
+    assert "r3c7_tree_write_failure = 1" in lines
+    assert "r3c7_direct_write_failure = 1" in lines
+    for cell in ("r0c0", "r12c0", "r15c15"):
+        for mode in ("tree", "direct"):
+            line = next(line for line in lines if line.startswith(f"{cell}_{mode}_mv = "))
+            assert float(line.split("=")[1]) == pytest.approx(320.0, abs=1.0)
+
+
+def test_unsettled_hold_fails(tmp_path):
+    write_all(tmp_path, "srrv", lambda r, c, s, m: 0.7)
+    write_sweep(tmp_path, "srrv", 0, 0, "bl", "direct", 0.7, settling=0.5)
+    with pytest.raises(CurveError, match="still moves"):
+        evaluate(tmp_path, "srrv", VDD)
 
 
 def test_wwtv_write_failure_both_agree(tmp_path):
