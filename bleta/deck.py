@@ -9,13 +9,13 @@ COLUMNS = 16
 NAMED_CELLS = ((0, 0), (3, 7), (12, 0), (15, 15))
 MODES = ("tree", "direct")
 
-# Supplies ramp at 200 V/s, so the 10 us time step caps the sweep step at 2 mV, under the
+# Supplies ramp at 200 V/s, so the 20 us time step caps the sweep step at 4 mV, under the
 # finder's 5 mV, and output points fall every 1 mV. A flip lands on the time step grid, so
-# the step sets the resolution of a trip. The SMU loop (about 8 us time constant) lags the
-# force current by under 2 mV of supply, and the tree and direct paths lag alike.
+# a trip is resolved to about 4 mV. The SMU loop (about 8 us time constant) lags the force
+# current by under 2 mV of supply, and the tree and direct paths lag alike.
 RAMP_RATE = 200.0
 OUTPUT_STEP = 5e-6
-MAX_STEP = 10e-6
+MAX_STEP = 20e-6
 HOLD = 200e-6
 SRRV_END = 0.0
 

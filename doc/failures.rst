@@ -60,3 +60,33 @@ Co-simulation ports wider than 32 bits
 
 The Icarus bridge of ngspice (``ivlng``) stalled on a wrapper port wider than 32 bits. The bench
 wrappers split their outputs into vectors of at most 32 bits.
+
+Co-simulated logic ahead of the analog time
+-------------------------------------------
+
+The whole-circuit runs print "time reversal in Icarus Shim VPI" at ss_cold, ff_hot, fs_cold and
+sf_hot, one to fifty times each, during the writes and at the first select. ngspice passes a
+digital event to the logic at a tentative analog time point and steps back when that point is
+rejected. The native XSPICE gates step back with it, but the Icarus simulation cannot, and it
+reports an error whenever it is more than one Verilog tick (1 ns) ahead. Three arrangements were
+tried: a d_osc clock straight into the logic (one or two errors per corner, none at tt), digital
+ring clocks with the sense outputs registered on the falling edge (one to three per corner), and
+a d_osc clock delayed by 0.5 ns (forty to fifty per corner). A coarser Verilog time unit does not
+help, because the bridge counts ticks in the simulation precision. The bench keeps the first
+arrangement, and the function rows at the four other corners stay open.
+
+Memory of the whole-circuit runs
+--------------------------------
+
+Each ngspice run of the whole circuit holds about 2.3 GB. Ten of them at once on a 24 GB machine
+were ended by the kernel's out-of-memory killer. The CI script sets the number of parallel jobs
+from the free memory as well as the cores.
+
+Complementary bit-line in write stress
+--------------------------------------
+
+The wwtv bench shows the complementary bit-line at 15 to 35 mV during write stress, against the
+5 mV row of the design review, because the write driver's two stacked 2 um nfets carry the cell's
+read current. With both stacks at 16 um the bit-line stayed at 4.7 mV at ff_hot. That change is
+not in yet: the only whole-circuit run at tt free of the co-simulation error above used the 2 um
+stacks, and the function row at tt must hold.

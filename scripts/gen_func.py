@@ -10,7 +10,7 @@ GROUPS = 4
 SHIFTERS_PER_GROUP = 9
 
 # Power-up, in us
-VDDH_RAMP = 10
+VDDH_RAMP = (0, 10)
 VDD_RAMP = (20, 30)
 VDD_OK = 40
 STOP = 1300
@@ -67,7 +67,7 @@ def deck():
         "* supplies, VDDH first",
         "* The rails are not named vdd or vddh: on an instance of about 100 ports ngspice turns a node",
         "* named like a parameter into a floating node.",
-        f"Vvddh vddh_src 0 pwl(0 0 {VDDH_RAMP}u {{vddh}})",
+        f"Vvddh vddh_src 0 pwl(0 0 {VDDH_RAMP[0]}u 0 {VDDH_RAMP[1]}u {{vddh}})",
         "Rvddh vddh_src vddh_supply 1",
         f"Vvdd vdd_src 0 pwl(0 0 {VDD_RAMP[0]}u 0 {VDD_RAMP[1]}u {{vdd}})",
         "Rvdd vdd_src vdd_supply 1",
@@ -93,23 +93,16 @@ def deck():
 
     out += ["", "* select and array logic"]
     out.append('.model func_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ivl/func_seq.vvp"] delay=1e-10')
-    inputs = ["clk", "vdd_ok_d"] + bus("sa_q", COLUMNS)
+    inputs = ["clk", "vdd_ok_d"] + bus("sa_d", COLUMNS)
     out += wrap("Alogic [", inputs, "]")
     out += wrap("+ [", [f"{name}_d" for name in logic_outputs()], "] func_logic")
 
     out += ["", "* power good after the supplies settle"]
-    out.append(f"Vok vok 0 pwl(0 0 {VDD_OK}u 0 {VDD_OK + 0.0005}u {{vdd}})")
+    out.append(f"Vok vok 0 pwl(0 0 {VDD_OK}u 0 {VDD_OK + 0.01}u {{vdd}})")
     out += wrap("Asense [", ["vok"] + bus("out", COLUMNS), "]")
     out += wrap("+ [", ["vdd_ok_d"] + bus("sa_d", COLUMNS), "] sense_bridge")
     out.append(".model sense_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10")
 
-    out += ["", "* sense outputs registered on the falling clock edge",
-            "* The co-simulated logic cannot step back in time. An output crossing found at a time step",
-            "* that is later rejected reached it too early, so only clock-timed events are passed on."]
-    out.append("Aclock_low clk clk_n clock_invert")
-    for column in range(COLUMNS):
-        out.append(f"Asa{column} sa_d{column} clk_n NULL NULL sa_q{column} NULL sense_register")
-    out.append(".model sense_register d_dff clk_delay=1e-10 set_delay=1e-10 reset_delay=1e-10")
 
     out += ["", "* logic outputs through 1 kOhm into the kit buffers of bleta_top"]
     out += wrap("Adrive [", [f"{name}_d" for name in driven_inputs()], "]")
@@ -126,15 +119,9 @@ def deck():
         out.append(f"Rview_{name} v{name} 0 1meg")
 
     out += ["", "* clock: 10 MHz, slowed to 200 kHz while a path is measured",
-            "* d_osc puts an analog breakpoint on every edge, and the logic sees the edge 0.5 ns later.",
-            "* The co-simulated logic cannot step back in time, so every event it receives must lie",
-            "* within one Verilog tick (1 ns) after the last accepted analog point.",
-            "Aclock vrun clk_source clock_source",
+            "Aclock vrun clk clock_source",
             ".model clock_source d_osc cntl_array=[0 0.6 1.2 1.8] freq_array=[200k 200k 10Meg 10Meg]",
             "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-10 fall_delay=1e-10",
-            "Aclock_delay clk_source clk clock_delay",
-            ".model clock_delay d_buffer rise_delay=0.5n fall_delay=0.5n",
-            ".model clock_invert d_inverter rise_delay=1e-10 fall_delay=1e-10",
             ]
 
     out += ["", "* bench SMU: local sense, Kelvin only while the logic measures a path",
@@ -155,7 +142,7 @@ def deck():
              + [f"v({line})" for line in bus("bl", COLUMNS) + bus("blc", COLUMNS)] + shifter_nodes())
     out += ["", ".control", "set num_threads=1"]
     out += wrap("save", saved)
-    out += [f"tran 20n {STOP}u 0 500n", "",
+    out += [f"tran 20n {STOP}u", "",
             "let half = v(half)[0]",
             "let half_gate = v(half_gate)[0]",
             "let top_level = v(top_level)[0]", ""]

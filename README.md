@@ -35,7 +35,29 @@ bench and corner, made while building the first cut. Every row is judged again b
 `signoff run signoff/bleta.toml` in CI. Rows that are not met are listed with their best figure in
 `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|---|
+| function: read errors through the periphery and the multiplexer | 0 | 0 | void (1) | void (1) | void (1) | void (1) |
+| off leakage into the selected path (leak) | 2 nA at ff_hot | 0.035 nA | 0.008 nA | 0.63 nA | 0.089 nA | 1.01 nA |
+| bit-line voltage error at 50 uA (verr) | 2 mV | 0.0018 mV | 0.0020 mV | 0.0025 mV | 0.0015 mV | 0.0044 mV |
+| current error, 1 to 100 uA (ierr) | 1 % | 0.010 % | 0.009 % | 0.060 % | 0.008 % | 0.107 % |
+| force-path resistance, 0 to 1.98 V (rpath) | 3 kOhm at ss_cold | 1.90 | 2.33 | 1.93 | 1.45 | 2.98 |
+| SRRV tree against direct (srrv) | 10 mV | 2 | 2 | 2 | 0 | 1 |
+| WWTV tree against direct (wwtv) | 10 mV | 0 | 1 | 1 | 0 | 0 |
+| smallest old or new path resistance on a select change (bbm) | 1 MOhm | 6.1 | 11.3 | 1.79 | 14.0 | 1.34 |
+| idle current, all supplies (idle) | 200 nA at tt | 1.5 nA | 0.41 nA | | | |
+| added bit-line load, stretch (cload) | 30 fF | 6.1 | 6.2 | 6.4 | 6.3 | 6.5 |
+| level-shifter pull-down margin (lshift) | 2 at fs_cold | 11.8 | 10.6 | 12.5 | 5.8 | 14.4 |
+| switch turn-off (lshift) | 100 ns at sf_hot | 1.7 ns | 2.1 ns | 1.5 ns | 1.8 ns | 2.0 ns |
+| Kelvin loop phase margin, 100 pF cables (kelvin) | 45 deg | 82.0 | 81.4 | 81.8 | 82.8 | 80.2 |
+| complementary bit-line in write stress (wwtv) | 5 mV | 23.0 | 14.7 | 35.2 | 18.8 | 18.3 |
+
+(1) The co-simulated logic reports a time reversal at these corners and the run is void; see
+`signoff/pending`. SRRV margins (VDD minus the flip supply) through the tree are 1697.5 mV at tt,
+587.5 mV at ss_cold, 1787.5 mV at ff_hot, 601.5 mV at fs_cold and 1513.5 mV at sf_hot, and WWTV
+margins 674.5, 579.5, 741.5, 508.5 and 662.5 mV. Idle current was read at two corners in these
+runs. The largest sense-cable capacitance that keeps 45 degrees of margin is about 850 pF
+(sf_hot).
 
 ## Getting started
 
@@ -84,7 +106,21 @@ is an error.
 
 | bench | what it runs | CPU time at tt |
 |---|---|---|
-CPU_TABLE
+| lshift | level-shifter margin and edges | 1.3 s |
+| rpath | force-path resistance, dc sweep | 3.5 s |
+| leak | leakage at both polarities | 1.7 s |
+| verr | sense voltage error, six settled transients | 8 s |
+| ierr | current error, six settled transients | 10 s |
+| cload | bit-line capacitance by AC | 2.3 s |
+| kelvin | Kelvin loop gain by AC | 5.3 s |
+| bbm | select sequence through the IP with the co-simulated logic | see below |
+| srrv | 16 sweeps of the whole circuit, tree and direct | 437 s |
+| wwtv | 16 sweeps of the whole circuit, tree and direct | 466 s |
+| idle | power-up, pattern write and idle average | see below |
+| func | power-up, 16 writes, 16 reads, 32 selects | about 23 min |
+
+The bbm and idle figures come from their own runs at each corner. CPU times are from single
+`signoff sim` runs on a loaded 8-core machine and vary by about a factor of two with the load.
 
 ## Files
 
