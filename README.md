@@ -45,7 +45,7 @@ bench and corner, made while building the first cut. Every row is judged again b
 | SRRV tree against direct (srrv) | 10 mV | 2 | 2 | 2 | 0 | 1 |
 | WWTV tree against direct (wwtv) | 10 mV | 0 | 1 | 1 | 0 | 0 |
 | smallest old or new path resistance on a select change (bbm) | 1 MOhm | 6.1 | 11.3 | 1.79 | 14.0 | 1.34 |
-| idle current, all supplies (idle) | 200 nA at tt | 1.5 nA | 0.41 nA | | | |
+| idle current, all supplies (idle) | 200 nA at tt | 1.5 nA | 0.41 nA | 59.0 nA | 0.55 nA | 55.7 nA |
 | added bit-line load, stretch (cload) | 30 fF | 6.1 | 6.2 | 6.4 | 6.3 | 6.5 |
 | level-shifter pull-down margin (lshift) | 2 at fs_cold | 11.8 | 10.6 | 12.5 | 5.8 | 14.4 |
 | switch turn-off (lshift) | 100 ns at sf_hot | 1.7 ns | 2.1 ns | 1.5 ns | 1.8 ns | 2.0 ns |
@@ -55,8 +55,7 @@ bench and corner, made while building the first cut. Every row is judged again b
 (1) The co-simulated logic reports a time reversal at these corners and the run is void; see
 `signoff/pending`. SRRV margins (VDD minus the flip supply) through the tree are 1697.5 mV at tt,
 587.5 mV at ss_cold, 1787.5 mV at ff_hot, 601.5 mV at fs_cold and 1513.5 mV at sf_hot, and WWTV
-margins 674.5, 579.5, 741.5, 508.5 and 662.5 mV. Idle current was read at two corners in these
-runs. The largest sense-cable capacitance that keeps 45 degrees of margin is about 850 pF
+margins 674.5, 579.5, 741.5, 508.5 and 662.5 mV. The largest sense-cable capacitance that keeps 45 degrees of margin is about 850 pF
 (sf_hot).
 
 ## Getting started
