@@ -2,6 +2,8 @@
 """Write the whole-circuit function bench, benches/func.sp"""
 from pathlib import Path
 
+from gen_top import bus, wrap
+
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = 16
 COLUMNS = 16
@@ -17,20 +19,6 @@ STOP = 1300
 
 # Read current that marks a cell holding 0 on the selected side, in uA
 READ_THRESHOLD_UA = 10
-
-
-def bus(name, count):
-    return [f"{name}{i}" for i in range(count)]
-
-
-def wrap(head, words, tail="", width=100):
-    lines, line = [], head
-    for word in list(words) + ([tail] if tail else []):
-        if len(line) + len(word) > width:
-            lines.append(line)
-            line = "+"
-        line += f" {word}"
-    return lines + [line]
 
 
 def logic_outputs():

@@ -26,9 +26,9 @@ def bus(name, count):
     return [f"{name}{i}" for i in range(count)]
 
 
-def wrap(head, words, width=100):
+def wrap(head, words, tail="", width=100):
     lines, line = [], head
-    for word in words:
+    for word in list(words) + ([tail] if tail else []):
         if len(line) + len(word) > width:
             lines.append(line)
             line = "+"
