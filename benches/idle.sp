@@ -75,7 +75,7 @@ Alogic [ clk vdd_ok_d sa_d0 sa_d1 sa_d2 sa_d3 sa_d4 sa_d5 sa_d6 sa_d7 sa_d8 sa_d
 + pre_blc_n10_d pre_blc_n11_d pre_blc_n12_d pre_blc_n13_d pre_blc_n14_d pre_blc_n15_d we0_d we1_d
 + we2_d we3_d we4_d we5_d we6_d we7_d we8_d we9_d we10_d we11_d we12_d we13_d we14_d we15_d d0_d
 + d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d d11_d d12_d d13_d d14_d d15_d sae_d sample_d
-+ expect_zero_d run_d err0_d err1_d err2_d err3_d err4_d err5_d err6_d err7_d done_d ] idle_logic
++ expect_zero_d run_d err0_d err1_d err2_d err3_d err4_d err5_d err6_d err7_d done_d remote_d ] idle_logic
 
 * power good after the supplies settle
 Vok vok 0 pwl(0 0 40u 0 40.01u {vdd})

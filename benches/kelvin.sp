@@ -2,7 +2,7 @@
 
 .include $ROOT/spice/mux_slice.spice
 .include $ROOT/spice/bl_mux.spice
-.include $ROOT/benches/lib/kelvin_smu.spice
+.include $ROOT/benches/lib/smu.spice
 
 * supplies and selects, BL0 selected
 Vdd vdd_rail 0 {vdd}
@@ -56,12 +56,11 @@ Rcell bl0 0 20k
 Cbl bl0 0 50f
 
 * SMU in Kelvin sense at 1 V
-* The loop is opened between the integrator and the output stage, whose input draws no current,
-* so T = -v(integ)/v(command_in) is exact for any integrator impedance.
+* The loop is opened at the SMU's own break between the integrator and the output stage, whose
+* input draws no current, so T = -v(xsmu.integ)/v(xsmu.command_in) is exact for any integrator impedance.
 Vset vset 0 1
 Vremote remote 0 {vdd}
-Xsmu force sense vset remote imon 0 integ command_in kelvin_smu
-Vinject command_in integ dc 0 ac 1
+Xsmu force sense vset remote imon 0 smu
 
 * park the other lines at mid level
 Vpark vpark 0 {vdd/2}
@@ -100,6 +99,9 @@ Rp_blc15 blc15 vpark 10k
 .control
 set num_threads=1
 
+* inject at the SMU's loop break
+alter @v.xsmu.vloop[acmag] = 1
+
 * check the closed loop
 op
 let bl_error_mv = (v(bl0) - v(vset)) * 1000
@@ -122,7 +124,7 @@ foreach c_cable 100 200 400 1000
 
   * take the loop gain from the injection
   ac dec 40 1 100meg
-  let t_loop = -v(integ) / v(command_in)
+  let t_loop = -v(xsmu.integ) / v(xsmu.command_in)
   let t_mag = real(mag(t_loop))
   let t_phase = real(cph(t_loop)) * 180 / pi
   meas ac crossover_hz when t_mag=1 fall=1

@@ -53,7 +53,8 @@ are on the pending list (``signoff/pending``).
    * - R6
      - The Kelvin loop closes through the sense path into 100 pF of cable and may ring.
      - risks function and CI time
-     - The bench SMU and its cables are modelled, and an AC bench measures the loop.
+     - The bench SMU and its cables are modelled, with a loop crossing over at about 35 kHz, and
+       an AC bench measures the loop through the IP's sense path and sweeps the sense cable.
      - project row ``kelvin_phase_margin``; func CPU time in the README
    * - R7
      - With VDDH first and VDD off, every level shifter powers up in a random state.
@@ -81,7 +82,9 @@ are on the pending list (``signoff/pending``).
    * - R11
      - The plan's CPU budget was an estimate.
      - minor, CI time
-     - The func run reads one cell per bit-line with a slow clock while a path settles.
+     - The func run reads one cell per bit-line. The bench clock slows from 10 MHz to 1 MHz
+       from the make of a path to its break, and the deck uses KLU. No maximum step is set: the
+       run relies on the clock edges as breakpoints.
      - CPU time per bench in the README
    * - R12
      - An idle run without a write leaves cells at their trip point, drawing tens of uA each.

@@ -73,7 +73,47 @@ tried: a d_osc clock straight into the logic (one or two errors per corner, none
 ring clocks with the sense outputs registered on the falling edge (one to three per corner), and
 a d_osc clock delayed by 0.5 ns (forty to fifty per corner). A coarser Verilog time unit does not
 help, because the bridge counts ticks in the simulation precision. The bench keeps the first
-arrangement, and the function rows at the four other corners stay open.
+arrangement. After the bench changes of the next note (faster SMU loop, 1 MHz bench clock while a
+path is made, KLU), signoff sim func printed no time reversal at any of the five corners, and the
+function row was met at all of them. Nothing in that change addresses the cause, so the message
+may come back with another change to the circuit or the bench.
+
+Function run over the CI time limit
+-----------------------------------
+
+The first CI runs stopped func at its time limit at tt (about 60 minutes with patience 2). A run
+of func at tt with the logic printing each step showed where the time went: 117 s before the
+first step, about 10 s per row write or read at 10 MHz, and about 70 s per bit-line read, 49 s of
+them in the 30 us of settling that a 20 kHz SMU loop needed at a 200 kHz bench clock. Of the
+start-up, ngspice spent about 160 s expanding subcircuits: each kit transistor is a subcircuit
+whose model depends on its own width and length, and the expansion time grows with the square of
+the instance count (0.8 s for 32 cells, 7.1 s for 128, measured with the cell alone). The fix is
+in the bench, not in the IP: the bench SMU's loop crosses over at about 35 kHz instead of 20 kHz
+(time constant about 4.5 us, 72 to 75 degrees of margin with 100 pF cables at tt, ff_hot and
+sf_hot), the bench clock slows to 1 MHz instead of 200 kHz from the make of a path to its break,
+and the deck uses KLU (18% less analysis time in a 50 us trial). A loop at about 80 kHz (58 degrees
+in the kelvin bench) was tried first: it made func faster still, but in the wwtv hold at ff_hot,
+with no cell current, the force current rang for over 200 us and the finder refused the curve.
+
+First Kelvin reading with a discharged sense lead
+-------------------------------------------------
+
+With the 80 kHz SMU loop, the func run reported 16 bit-lines above VDD plus 0.1 V, up to 2.03 V
+at tt.
+A run that saved the pad and SMU nodes showed the cause. The sense lead sits at 0 V until the
+first path is made, and the SMU switched to remote sense as soon as the select finished, while the
+lead was still charging through the sense tree. The SMU then sat at its 150 uA limit for about
+3 us, its integrator wound up, and FORCE overshot to 2.39 V, which carried the bit-line and the
+sense lead to about 2.03 V. Two bench fixes followed: the logic holds local sense for some slow
+clocks after a path is made before it switches the SMU to remote sense (a ``remote`` output of its
+own, checked in the logic self-check), and the SMU model stops integrating at its current limit,
+as a real SMU does. The next run still showed 2.03 V, now at the make of each path whose cell draws
+no current. In remote sense the SMU holds FORCE above the bit-line by the read current times the
+force-path resistance; the logic returned to the 10 MHz clock as soon as the sample ended, so the
+next path was made about 1 us later, with FORCE and its 100 pF cable still near 2 V. The logic now
+keeps the 1 MHz clock until the select has broken the path (the dead time then lasts about 5 us,
+three time constants of the loop in local sense), and holds local sense for five slow clocks after
+the make.
 
 Memory of the whole-circuit runs
 --------------------------------
@@ -85,8 +125,18 @@ from the free memory as well as the cores.
 Complementary bit-line in write stress
 --------------------------------------
 
-The wwtv bench shows the complementary bit-line at 15 to 35 mV during write stress, against the
+The wwtv bench showed the complementary bit-line at 15 to 35 mV during write stress, against the
 5 mV row of the design review, because the write driver's two stacked 2 um nfets carry the cell's
-read current. With both stacks at 16 um the bit-line stayed at 4.7 mV at ff_hot. That change is
-not in yet: the only whole-circuit run at tt free of the co-simulation error above used the 2 um
-stacks, and the function row at tt must hold.
+read current. Both stacks are now 16 um in four fingers: signoff sim wwtv gives 2.8, 1.8, 4.4, 2.3
+and 2.2 mV at tt, ss_cold, ff_hot, fs_cold and sf_hot.
+
+Bit-line kicks above VDD
+------------------------
+
+After the wider write driver, func counts 24 bit-lines that leave VDD plus 0.1 V at every corner.
+Two runs at tt that saved the bit-lines at a 5 ns step show two kicks, each 2 ns or shorter. At the
+make of a path the switch gates swing to VDDH, and the level-1 force nfet, several times wider than
+its 1 um pfet, couples more charge into the bit-line than the pfet takes out: 1.96 V, back within
+5 ns. At the start of a write the precharge pfet gate and the 16 um driver gates rise in the same
+clock and kick the bit-line that the driver then pulls down: up to 1.98 V for about 0.2 ns. Neither
+is fixed yet; the row stays on the pending list with both causes.

@@ -23,25 +23,25 @@ C {lab_pin.sym} 480 0 0 0 {name=l6 lab=D}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=VSS}
 T {small data inverter} 560 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M3 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M3 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=BL}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=D_N}
 C {lab_pin.sym} 1020 30 0 0 {name=l11 lab=BL_TAIL}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=VSS}
-T {wide stack to beat the cell pull-up within one cycle} 1060 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {16 um in 4 fingers: in write stress the stack sinks the cell's read current with under 5 mV on the bit-line (2 um: 35 mV at ff_hot)} 1060 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=BL_TAIL}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=WE}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
 T {enable, as M3; the stack keeps leakage low when off} 60 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l17 lab=BLC}
 C {lab_pin.sym} 480 200 0 0 {name=l18 lab=D}
 C {lab_pin.sym} 520 230 0 0 {name=l19 lab=BLC_TAIL}
 C {lab_pin.sym} 520 200 0 0 {name=l20 lab=VSS}
 T {as M3} 560 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M6 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M6 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l21 lab=BLC_TAIL}
 C {lab_pin.sym} 980 200 0 0 {name=l22 lab=WE}
 C {lab_pin.sym} 1020 230 0 0 {name=l23 lab=VSS}

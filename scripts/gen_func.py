@@ -15,16 +15,23 @@ SHIFTERS_PER_GROUP = 9
 VDDH_RAMP = (0, 10)
 VDD_RAMP = (20, 30)
 VDD_OK = 40
-STOP = 1300
+STOP = 640
 
 # Read current that marks a cell holding 0 on the selected side, in uA
 READ_THRESHOLD_UA = 10
 
 
+def ramp(span, level):
+    """PWL points of a supply ramp from 0 to {level} over span (in us), with no repeated time."""
+    start, end = span
+    points = ["0 0"] + ([f"{start}u 0"] if start > 0 else []) + [f"{end}u {{{level}}}"]
+    return " ".join(points)
+
+
 def logic_outputs():
     return (bus("sel1_", LINES) + bus("sel2_", GROUPS) + ["busy"] + bus("wlin", ROWS)
             + bus("pre_bl_n", COLUMNS) + bus("pre_blc_n", COLUMNS) + bus("we", COLUMNS)
-            + bus("d", COLUMNS) + ["sae", "sample", "expect_zero", "run"] + bus("err", 8) + ["done"])
+            + bus("d", COLUMNS) + ["sae", "sample", "expect_zero", "run"] + bus("err", 8) + ["done", "remote"])
 
 
 def driven_inputs():
@@ -52,16 +59,19 @@ def deck():
         ".include $ROOT/spice/bleta_top.spice",
         ".include $ROOT/benches/lib/smu.spice",
         "",
+        "* KLU factors this circuit of about 3500 transistors faster than the default solver",
+        ".option klu",
+        "",
         "* supplies, VDDH first",
         "* The rails are not named vdd or vddh: on an instance of about 100 ports ngspice turns a node",
         "* named like a parameter into a floating node.",
-        f"Vvddh vddh_src 0 pwl(0 0 {VDDH_RAMP[0]}u 0 {VDDH_RAMP[1]}u {{vddh}})",
+        f"Vvddh vddh_src 0 pwl({ramp(VDDH_RAMP, 'vddh')})",
         "Rvddh vddh_src vddh_supply 1",
-        f"Vvdd vdd_src 0 pwl(0 0 {VDD_RAMP[0]}u 0 {VDD_RAMP[1]}u {{vdd}})",
+        f"Vvdd vdd_src 0 pwl({ramp(VDD_RAMP, 'vdd')})",
         "Rvdd vdd_src vdd_supply 1",
-        f"Vvddc vddc_src 0 pwl(0 0 {VDD_RAMP[0]}u 0 {VDD_RAMP[1]}u {{vdd}})",
+        f"Vvddc vddc_src 0 pwl({ramp(VDD_RAMP, 'vdd')})",
         "Rvddc vddc_src vddc 1",
-        f"Vvwl vwl_src 0 pwl(0 0 {VDD_RAMP[0]}u 0 {VDD_RAMP[1]}u {{vdd}})",
+        f"Vvwl vwl_src 0 pwl({ramp(VDD_RAMP, 'vdd')})",
         "Rvwl vwl_src vwl 1",
         "Cdecouple_vdd vdd_supply 0 1n",
         "Cdecouple_vddh vddh_supply 0 1n",
@@ -106,17 +116,18 @@ def deck():
     for name in viewed():
         out.append(f"Rview_{name} v{name} 0 1meg")
 
-    out += ["", "* clock: 10 MHz, slowed to 200 kHz while a path is measured",
+    out += ["", "* clock: 10 MHz, slowed to 1 MHz from the make of a path to its break, so that each count of",
+            "* the logic (local sense, settle, and the dead time of the break) spans about one time",
+            "* constant of the SMU loop or more",
             "Aclock vrun clk clock_source",
-            ".model clock_source d_osc cntl_array=[0 0.6 1.2 1.8] freq_array=[200k 200k 10Meg 10Meg]",
+            ".model clock_source d_osc cntl_array=[0 0.6 1.2 1.8] freq_array=[1Meg 1Meg 10Meg 10Meg]",
             "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-10 fall_delay=1e-10",
             ]
 
-    out += ["", "* bench SMU: local sense, Kelvin only while the logic measures a path",
+    out += ["", "* bench SMU: local sense, Kelvin only while the logic measures a path and after the",
+            "* sense lead has charged to the bit-line",
             "Xsmu force sense vset remote imon 0 smu",
-            f"Vset vset 0 pwl(0 0 {VDD_RAMP[0]}u 0 {VDD_RAMP[1]}u {{vdd}})",
-            "Aremote run_d remote_d remote_invert",
-            ".model remote_invert d_inverter rise_delay=1e-9 fall_delay=1e-9",
+            f"Vset vset 0 pwl({ramp(VDD_RAMP, 'vdd')})",
             "Aremote_out [remote_d] [remote_o] drive_bridge",
             "Rremote remote_o remote 1k",
             "Cremote remote 0 1p",

@@ -8,14 +8,23 @@ Bsense sensed VSS V = v(force_local) * (1 - v(weight)) + v(sense_end) * v(weight
 Rin sense_end VSS 10G
 Cin sense_end VSS 5p
 
-* integrating error amplifier, about 20 kHz loop crossover
+* integrating error amplifier, about 35 kHz loop crossover: 125 uS into 500 pF, a time constant
+* of about 4.5 us. At about 80 kHz (200 pF) the loop rang for over 200 us in the wwtv hold at ff_hot,
+* where the sense tree and the 100 pF sense cable put a pole near 64 kHz.
 Gerror VSS integ VSET sensed 125u
-Cinteg integ VSS 1n
+Cinteg integ VSS 500p
 Rinteg integ VSS 100meg
+
+* loop break for the phase-margin bench, which sets an AC magnitude on it; 0 V everywhere else
+Vloop command_in integ dc 0
 
 * voltage compliance -0.2 to 2.4 V, with anti-windup
 Bclamp integ VSS I = 1m * (max(v(integ) - 2.4, 0) + min(v(integ) + 0.2, 0))
-Bcommand command VSS V = max(min(v(integ), 2.4), -0.2)
+* current-compliance anti-windup: the integrator tracks the output within 50 mV, where the
+* output stage below is at 99.7% of its current limit, so a long charge of a cable at the limit
+* does not wind it up into an overshoot; in normal operation the two are a few mV apart
+Btrack integ VSS I = 10m * (max(v(integ) - v(force_meter) - 0.05, 0) + min(v(integ) - v(force_meter) + 0.05, 0))
+Bcommand command VSS V = max(min(v(command_in), 2.4), -0.2)
 
 * output stage, 100 Ohm and 150 uA current compliance
 Bout command force_meter I = 150u * tanh((v(command) - v(force_meter)) / (150u * 100))

@@ -5,7 +5,8 @@
 module bench_sequencer #(
   parameter int LINE_COUNT    = 32,
   parameter int RESET_CYCLES  = 4,
-  parameter int SETTLE_CYCLES = 6,
+  parameter int LOCAL_CYCLES  = 5,
+  parameter int SETTLE_CYCLES = 4,
   parameter int SAMPLE_CYCLES = 1,
   parameter int DEAD_CYCLES   = 4
 ) (
@@ -25,7 +26,8 @@ module bench_sequencer #(
   output logic        expect_zero,
   output logic        run,
   output logic [7:0]  periph_errors,
-  output logic        done
+  output logic        done,
+  output logic        remote
 );
 
   `include "array_modes.svh"
@@ -38,9 +40,11 @@ module bench_sequencer #(
     ST_READ_WAIT,
     ST_PROBE_ISSUE,
     ST_PROBE_WAIT,
+    ST_LOCAL,
     ST_SETTLE,
     ST_SAMPLE,
     ST_PROBE_EXIT,
+    ST_PROBE_OPEN,
     ST_FINISH,
     ST_DONE
   } step_t;
@@ -91,7 +95,8 @@ module bench_sequencer #(
   assign row_errors = wrong_bits(rdata, pattern_row(row_index[3:0]));
 
   // Reject counts the step logic cannot hold
-  if (LINE_COUNT < 0 || LINE_COUNT > 32 || RESET_CYCLES < 1 || SETTLE_CYCLES < 1 || SAMPLE_CYCLES < 1)
+  if (LINE_COUNT < 0 || LINE_COUNT > 32 || RESET_CYCLES < 1 || LOCAL_CYCLES < 1 || SETTLE_CYCLES < 1
+      || SAMPLE_CYCLES < 1)
   begin : g_bad_counts
     $error("bench_sequencer: LINE_COUNT must be 0 to 32 and every cycle count at least 1");
   end
@@ -147,6 +152,7 @@ module bench_sequencer #(
       run           <= 1'b1;
       periph_errors <= '0;
       done          <= 1'b0;
+      remote        <= 1'b0;
     end else begin
       start <= 1'b0;
 
@@ -224,7 +230,18 @@ module bench_sequencer #(
           if (!start && !busy) begin
             run         <= 1'b0;
             cycle_count <= '0;
+            step        <= ST_LOCAL;
+          end
+
+        // Stay in local sense while the sense lead charges to the bit-line through the sense tree,
+        // then sense through it
+        ST_LOCAL:
+          if (cycle_count == 16'(LOCAL_CYCLES - 1)) begin
+            cycle_count <= '0;
+            remote      <= 1'b1;
             step        <= ST_SETTLE;
+          end else begin
+            cycle_count <= cycle_count + 1'b1;
           end
 
         ST_SETTLE:
@@ -237,13 +254,15 @@ module bench_sequencer #(
             cycle_count <= cycle_count + 1'b1;
           end
 
-        // Open the select as the word line falls, so the precharge never fights the SMU
+        // Open the select as the word line falls, so the precharge never fights the SMU. The clock
+        // stays slow while the select breaks, so that the SMU, back in local sense, brings FORCE to
+        // its set point before the next path is made.
         ST_SAMPLE:
           if (cycle_count == 16'(SAMPLE_CYCLES - 1)) begin
             cycle_count <= '0;
             sample      <= 1'b0;
             expect_zero <= 1'b0;
-            run         <= 1'b1;
+            remote      <= 1'b0;
             en          <= 1'b0;
             mode        <= MODE_IDLE;
             step        <= ST_PROBE_EXIT;
@@ -251,8 +270,14 @@ module bench_sequencer #(
             cycle_count <= cycle_count + 1'b1;
           end
 
+        // The select raises busy one clock after en falls
         ST_PROBE_EXIT:
-          if (ready) begin
+          if (busy)
+            step <= ST_PROBE_OPEN;
+
+        ST_PROBE_OPEN:
+          if (!busy && ready) begin
+            run <= 1'b1;
             if (line_index == 6'(LINE_COUNT - 1)) begin
               line_index <= '0;
               step       <= ST_FINISH;

@@ -6,7 +6,8 @@
 // Ascending ranges make pin k of the d_cosim instance carry bit k.
 module idle_seq #(
   parameter int RESET_CYCLES  = 4,
-  parameter int SETTLE_CYCLES = 6,
+  parameter int LOCAL_CYCLES  = 5,
+  parameter int SETTLE_CYCLES = 4,
   parameter int SAMPLE_CYCLES = 1,
   parameter int DEAD_CYCLES   = 4
 ) (
@@ -15,15 +16,16 @@ module idle_seq #(
   output logic [32:63]   out_vec1,
   output logic [64:95]   out_vec2,
   output logic [96:127]  out_vec3,
-  output logic [128:129] out_vec4
+  output logic [128:130] out_vec4
 );
 
-  logic [129:0] out_bits;
+  logic [130:0] out_bits;
   logic [15:0]  sa_bits;
 
   bench_sequencer #(
     .LINE_COUNT    (0),
     .RESET_CYCLES  (RESET_CYCLES),
+    .LOCAL_CYCLES  (LOCAL_CYCLES),
     .SETTLE_CYCLES (SETTLE_CYCLES),
     .SAMPLE_CYCLES (SAMPLE_CYCLES),
     .DEAD_CYCLES   (DEAD_CYCLES)
@@ -44,7 +46,8 @@ module idle_seq #(
     .expect_zero   (out_bits[119]),
     .run           (out_bits[120]),
     .periph_errors (out_bits[128:121]),
-    .done          (out_bits[129])
+    .done          (out_bits[129]),
+    .remote        (out_bits[130])
   );
 
   // Map pins to bits
@@ -52,7 +55,7 @@ module idle_seq #(
     assign sa_bits[i] = in_vec[2 + i];
   end
 
-  for (genvar i = 0; i < 130; i++) begin : g_pin
+  for (genvar i = 0; i < 131; i++) begin : g_pin
     if (i < 32)
       assign out_vec0[i] = out_bits[i];
     else if (i < 64)

@@ -276,15 +276,15 @@ module tb_logic;
   logic [32:63] func_out1, fault_out1,  idle_out1;
   logic [64:95] func_out2, fault_out2,  idle_out2;
   logic [96:127] func_out3, fault_out3, idle_out3;
-  logic [128:129] func_out4, fault_out4, idle_out4;
-  logic [129:0] func_bits, fault_bits, idle_bits;
+  logic [128:130] func_out4, fault_out4, idle_out4;
+  logic [130:0] func_bits, fault_bits, idle_bits;
   logic [0:31]  bbm_out0;
   logic [32:37] bbm_out1;
   logic [37:0]  bbm_bits;
   logic [0:17]  func_in, fault_in, idle_in;
 
   // Pack and unpack the wrapper vectors
-  for (genvar i = 0; i < 130; i++) begin : g_unpack
+  for (genvar i = 0; i < 131; i++) begin : g_unpack
     if (i < 32) begin : g_word0
       assign func_bits[i] = func_out0[i];  assign fault_bits[i] = fault_out0[i];  assign idle_bits[i] = idle_out0[i];
     end else if (i < 64) begin : g_word1
@@ -369,6 +369,19 @@ module tb_logic;
     .clk (bbm_clk), .active (system_active), .sel1 (bbm_bits[31:0]), .sel2 (bbm_bits[35:32]),
     .busy (bbm_bits[36]), .failures (bbm_failures), .makes (bbm_makes)
   );
+
+  // The SMU senses through the tree only while a path is made and the clock is slow,
+  // and each of the 32 reads switches it to remote sense once
+  int remote_failures, remote_entries;
+  logic func_remote_last;
+  always @(negedge func_clk) begin
+    if (system_active && func_bits[130] === 1'b1
+        && (func_bits[36] !== 1'b0 || func_bits[120] !== 1'b0 || func_bits[31:0] === 32'd0))
+      remote_failures++;
+    if (system_active && func_bits[130] === 1'b1 && func_remote_last !== 1'b1)
+      remote_entries++;
+    func_remote_last = func_bits[130];
+  end
 
   // Count unknown outputs after reset
   always @(negedge func_clk) if (system_active && $isunknown(func_bits)) unknown_outputs++;
@@ -549,6 +562,9 @@ module tb_logic;
     check(bbm_makes == 5, $sformatf("bbm_seq: %0d paths made, expected 5", bbm_makes));
     check(func_bits[52:37] === 0 && func_bits[84:53] === 0 && func_bits[31:0] === 0,
           "func_seq: end state is not idle");
+    check(remote_failures == 0 && remote_entries == 32,
+          $sformatf("func_seq: remote sense %0d times, %0d outside a made path", remote_entries, remote_failures));
+    check(idle_bits[130] === 1'b0, "idle_seq: remote sense left on");
 
     failures += unit_failures + func_failures + fault_failures + idle_failures
               + func_bbm_failures + fault_bbm_failures + idle_bbm_failures + bbm_failures;

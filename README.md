@@ -37,7 +37,7 @@ bench and corner, made while building the first cut. Every row is judged again b
 
 | row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-| function: read errors through the periphery and the multiplexer | 0 | 0 | void (1) | void (1) | void (1) | void (1) |
+| function: read errors through the periphery and the multiplexer | 0 | 0 | 0 | 0 | 0 | 0 |
 | off leakage into the selected path (leak) | 2 nA at ff_hot | 0.035 nA | 0.008 nA | 0.63 nA | 0.089 nA | 1.01 nA |
 | bit-line voltage error at 50 uA (verr) | 2 mV | 0.0018 mV | 0.0020 mV | 0.0025 mV | 0.0015 mV | 0.0044 mV |
 | current error, 1 to 100 uA (ierr) | 1 % | 0.010 % | 0.009 % | 0.060 % | 0.008 % | 0.107 % |
@@ -45,18 +45,17 @@ bench and corner, made while building the first cut. Every row is judged again b
 | SRRV tree against direct (srrv) | 10 mV | 2 | 2 | 2 | 0 | 1 |
 | WWTV tree against direct (wwtv) | 10 mV | 0 | 1 | 1 | 0 | 0 |
 | smallest old or new path resistance on a select change (bbm) | 1 MOhm | 6.1 | 11.3 | 1.79 | 14.0 | 1.34 |
-| idle current, all supplies (idle) | 200 nA at tt | 1.5 nA | 0.41 nA | 59.0 nA | 0.55 nA | 55.7 nA |
+| idle current, all supplies (idle) | 200 nA at tt | 2.1 nA | IDLE_SS | 75.8 nA | IDLE_FS | IDLE_SF |
 | added bit-line load, stretch (cload) | 30 fF | 6.1 | 6.2 | 6.4 | 6.3 | 6.5 |
 | level-shifter pull-down margin (lshift) | 2 at fs_cold | 11.8 | 10.6 | 12.5 | 5.8 | 14.4 |
 | switch turn-off (lshift) | 100 ns at sf_hot | 1.7 ns | 2.1 ns | 1.5 ns | 1.8 ns | 2.0 ns |
-| Kelvin loop phase margin, 100 pF cables (kelvin) | 45 deg | 82.0 | 81.4 | 81.8 | 82.8 | 80.2 |
-| complementary bit-line in write stress (wwtv) | 5 mV | 23.0 | 14.7 | 35.2 | 18.8 | 18.3 |
+| Kelvin loop phase margin, 100 pF cables (kelvin) | 45 deg | 74.7 | 73.6 | 74.4 | 76.2 | 71.6 |
+| complementary bit-line in write stress (wwtv) | 5 mV | 2.8 | 1.8 | 4.4 | 2.3 | 2.2 |
 
-(1) The co-simulated logic reports a time reversal at these corners and the run is void; see
-`signoff/pending`. SRRV margins (VDD minus the flip supply) through the tree are 1697.5 mV at tt,
+SRRV margins (VDD minus the flip supply) through the tree are 1697.5 mV at tt,
 587.5 mV at ss_cold, 1787.5 mV at ff_hot, 601.5 mV at fs_cold and 1513.5 mV at sf_hot, and WWTV
-margins 674.5, 579.5, 741.5, 508.5 and 662.5 mV. The largest sense-cable capacitance that keeps 45 degrees of margin is about 850 pF
-(sf_hot).
+margins 674.5, 579.5, 741.5, 508.5 and 662.5 mV. The largest sense-cable capacitance that keeps 45 degrees of margin is
+about 400 pF at every corner with the bench SMU below.
 
 ## Getting started
 
@@ -116,10 +115,15 @@ is an error.
 | srrv | 16 sweeps of the whole circuit, tree and direct | 437 s |
 | wwtv | 16 sweeps of the whole circuit, tree and direct | 466 s |
 | idle | power-up, pattern write and idle average | see below |
-| func | power-up, 16 writes, 16 reads, 32 selects | about 23 min |
+| func | power-up, 16 writes, 16 reads, 32 selects | about 40 min wall, with eight other whole-circuit runs |
 
 The bbm and idle figures come from their own runs at each corner. CPU times are from single
 `signoff sim` runs on a loaded 8-core machine and vary by about a factor of two with the load.
+
+The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
+crosses over at about 35 kHz, -0.2 to 2.4 V and 150 uA compliance with an anti-windup at both
+limits, and 100 pF on each cable. It runs in local sense until a path is made and the sense lead
+has charged to the bit-line, and in Kelvin sense only while a cell is read.
 
 ## Files
 
