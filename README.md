@@ -30,10 +30,12 @@ level shifter, and `bleta_select` opens every old path before it makes a new one
 
 ## Results
 
-Figures from `signoff sim signoff/bleta.toml BENCH --corner CORNER` on the schematic, one run per
-bench and corner, made while building the first cut. Every row is judged again by
-`signoff run signoff/bleta.toml` in CI. Rows that are not met are listed with their best figure in
-`signoff/pending`.
+Figures from one `.ci/run` on a clean clone of commit 31dd399 (2026-12-23), whose
+`signoff run signoff/bleta.toml` ended SIGNOFF OPEN with every miss on the pending list. That run
+judges leak only at ff_hot, rpath only at ss_cold and lshift only at fs_cold and sf_hot; the other
+corners of those three rows come from `signoff sim signoff/bleta.toml BENCH --corner CORNER` runs
+of the first cut, whose benches and blocks have not changed since. All figures are on the
+schematic. Rows that are not met are listed with their best figure in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
@@ -42,20 +44,25 @@ bench and corner, made while building the first cut. Every row is judged again b
 | bit-line voltage error at 50 uA (verr) | 2 mV | 0.0018 mV | 0.0020 mV | 0.0025 mV | 0.0015 mV | 0.0044 mV |
 | current error, 1 to 100 uA (ierr) | 1 % | 0.010 % | 0.009 % | 0.060 % | 0.008 % | 0.107 % |
 | force-path resistance, 0 to 1.98 V (rpath) | 3 kOhm at ss_cold | 1.90 | 2.33 | 1.93 | 1.45 | 2.98 |
-| SRRV tree against direct (srrv) | 10 mV | 2 | 2 | 2 | 0 | 1 |
-| WWTV tree against direct (wwtv) | 10 mV | 0 | 1 | 1 | 0 | 0 |
+| SRRV tree against direct (srrv) | 10 mV | 2 | 2 | 1 | 3 | 3 |
+| SRRV tree against direct, five mismatch samples (srrv) | 10 mV at tt | 1004, 4 of 5 outside | | | | |
+| WWTV tree against direct (wwtv) | 10 mV | 2 | 1 | 3 | 0 | 3 |
 | smallest old or new path resistance on a select change (bbm) | 1 MOhm | 6.1 | 11.3 | 1.79 | 14.0 | 1.34 |
-| idle current, all supplies (idle) | 200 nA at tt | 2.1 nA | IDLE_SS | 75.8 nA | IDLE_FS | IDLE_SF |
+| idle current, all supplies (idle) | 200 nA at tt | 2.1 nA | 0.90 nA | 75.8 nA | 1.11 nA | 64.7 nA |
 | added bit-line load, stretch (cload) | 30 fF | 6.1 | 6.2 | 6.4 | 6.3 | 6.5 |
 | level-shifter pull-down margin (lshift) | 2 at fs_cold | 11.8 | 10.6 | 12.5 | 5.8 | 14.4 |
 | switch turn-off (lshift) | 100 ns at sf_hot | 1.7 ns | 2.1 ns | 1.5 ns | 1.8 ns | 2.0 ns |
-| Kelvin loop phase margin, 100 pF cables (kelvin) | 45 deg | 74.7 | 73.6 | 74.4 | 76.2 | 71.6 |
+| Kelvin loop phase margin, 100 pF cables (kelvin) | 45 deg | 74.6 | 73.6 | 74.4 | 76.2 | 71.6 |
 | complementary bit-line in write stress (wwtv) | 5 mV | 2.8 | 1.8 | 4.4 | 2.3 | 2.2 |
+| FORCE away from the set point with no path made (func) | 200 mV | 54.1 | 48.7 | 59.5 | 48.7 | 48.7 |
+| bit-lines outside -0.1 V to VDD + 0.1 V (func) | 0 | 24 | 24 | 24 | 24 | 24 |
 
-SRRV margins (VDD minus the flip supply) through the tree are 1697.5 mV at tt,
-587.5 mV at ss_cold, 1787.5 mV at ff_hot, 601.5 mV at fs_cold and 1513.5 mV at sf_hot, and WWTV
-margins 674.5, 579.5, 741.5, 508.5 and 662.5 mV. The largest sense-cable capacitance that keeps 45 degrees of margin is
-about 400 pF at every corner with the bench SMU below.
+The last row is not met: the bit-lines leave the range for 2 ns or less at the make of a path and
+at the start of a write (see `signoff/pending` and the design failure notes). SRRV margins (VDD
+minus the flip supply) through the tree are 1698.5 mV at tt, 586.5 mV at ss_cold, 1786.5 mV at
+ff_hot, 598.5 mV at fs_cold and 1512.5 mV at sf_hot, and WWTV margins 695.5, 592.5, 774.5, 525.5
+and 679.5 mV. The largest sense-cable capacitance that keeps 45 degrees of margin is about 400 pF
+at every corner with the bench SMU below.
 
 ## Getting started
 
@@ -115,7 +122,7 @@ is an error.
 | srrv | 16 sweeps of the whole circuit, tree and direct | 437 s |
 | wwtv | 16 sweeps of the whole circuit, tree and direct | 466 s |
 | idle | power-up, pattern write and idle average | see below |
-| func | power-up, 16 writes, 16 reads, 32 selects | about 40 min wall, with eight other whole-circuit runs |
+| func | power-up, 16 writes, 16 reads, 32 selects | about 26 min wall in that CI run, five corners and three other whole-circuit runs at once |
 
 The bbm and idle figures come from their own runs at each corner. CPU times are from single
 `signoff sim` runs on a loaded 8-core machine and vary by about a factor of two with the load.
