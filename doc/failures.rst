@@ -81,8 +81,10 @@ may come back with another change to the circuit or the bench.
 Function run over the CI time limit
 -----------------------------------
 
-The first CI runs stopped func at its time limit at tt (about 60 minutes with patience 2). A run
-of func at tt with the logic printing each step showed where the time went: 117 s before the
+In the clean-clone run of the previous stop the five func runs were stopped at their time limit,
+and the CI run of that stop failed its spec check after 68 minutes, near func's limit of 60 minutes
+(30 minutes times patience 2); the part of its output that could be read does not name the item,
+so func is the likely cause, not a read one. A run of func at tt with the logic printing each step showed where the time went: 117 s before the
 first step, about 10 s per row write or read at 10 MHz, and about 70 s per bit-line read, 49 s of
 them in the 30 us of settling that a 20 kHz SMU loop needed at a 200 kHz bench clock. Of the
 start-up, ngspice spent about 160 s expanding subcircuits: each kit transistor is a subcircuit
@@ -108,12 +110,14 @@ sense lead to about 2.03 V. Two bench fixes followed: the logic holds local sens
 clocks after a path is made before it switches the SMU to remote sense (a ``remote`` output of its
 own, checked in the logic self-check), and the SMU model stops integrating at its current limit,
 as a real SMU does. The next run still showed 2.03 V, now at the make of each path whose cell draws
-no current. In remote sense the SMU holds FORCE above the bit-line by the read current times the
-force-path resistance; the logic returned to the 10 MHz clock as soon as the sample ended, so the
-next path was made about 1 us later, with FORCE and its 100 pF cable still near 2 V. The logic now
-keeps the 1 MHz clock until the select has broken the path (the dead time then lasts about 5 us,
-three time constants of the loop in local sense), and holds local sense for five slow clocks after
-the make.
+no current. The first guess was that FORCE, held above the bit-line in remote sense by the read
+current times the force-path resistance, had not come back to its set point when the logic made
+the next path about 1 us after the sample. The logic was changed to keep the 1 MHz clock until the
+select has broken the path (about 5 us in local sense) and to hold local sense for five slow clocks
+after the make. A later run that saved FORCE showed that guess wrong: FORCE was at 1.83 V at the
+make, and the bit-line peak comes from the switch gates (see "Bit-line kicks above VDD"). The slower break is
+kept, since it brings FORCE within about 25 mV of its set point before each make, but it does not
+fix the peak.
 
 Memory of the whole-circuit runs
 --------------------------------
@@ -134,9 +138,10 @@ Bit-line kicks above VDD
 ------------------------
 
 After the wider write driver, func counts 24 bit-lines that leave VDD plus 0.1 V at every corner.
-Two runs at tt that saved the bit-lines at a 5 ns step show two kicks, each 2 ns or shorter. At the
-make of a path the switch gates swing to VDDH, and the level-1 force nfet, several times wider than
-its 1 um pfet, couples more charge into the bit-line than the pfet takes out: 1.96 V, back within
-5 ns. At the start of a write the precharge pfet gate and the 16 um driver gates rise in the same
+Two runs at tt that saved the bit-lines, at a 5 ns and a 20 ns print step, show two kicks, each
+2 ns or shorter. At the make of a path the bit-line peaks at 1.96 V while the switch gates swing
+to VDDH, and is back within 5 ns. The attribution to the level-1 force nfet, several times wider
+than its 1 um pfet, coupling more gate charge into the bit-line than the pfet takes out, comes from
+the device sizes; no run separated the devices. At the start of a write the precharge pfet gate and the 16 um driver gates rise in the same
 clock and kick the bit-line that the driver then pulls down: up to 1.98 V for about 0.2 ns. Neither
 is fixed yet; the row stays on the pending list with both causes.

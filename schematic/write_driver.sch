@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=D}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=D_N}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {small data inverter, long pfet for off current} 60 -50 0 0 0.2 0.2 {}
+T {small data inverter, long pfet for off current; its edge into the 16 um gate of M3 took about 0.1 ns in a saved-waveform run at tt} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=D_N}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=D}

@@ -116,9 +116,9 @@ def deck():
     for name in viewed():
         out.append(f"Rview_{name} v{name} 0 1meg")
 
-    out += ["", "* clock: 10 MHz, slowed to 1 MHz from the make of a path to its break, so that each count of",
-            "* the logic (local sense, settle, and the dead time of the break) spans about one time",
-            "* constant of the SMU loop or more",
+    out += ["", "* clock: 10 MHz, slowed to 1 MHz from the make of a path to its break, so that the local-sense,",
+            "* settle and break phases of the logic (5, 4 and about 5 clocks) each span about one time",
+            "* constant of the SMU loop (about 4.5 us) or more",
             "Aclock vrun clk clock_source",
             ".model clock_source d_osc cntl_array=[0 0.6 1.2 1.8] freq_array=[1Meg 1Meg 10Meg 10Meg]",
             "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-10 fall_delay=1e-10",

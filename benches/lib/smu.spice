@@ -10,7 +10,7 @@ Cin sense_end VSS 5p
 
 * integrating error amplifier, about 35 kHz loop crossover: 125 uS into 500 pF, a time constant
 * of about 4.5 us. At about 80 kHz (200 pF) the loop rang for over 200 us in the wwtv hold at ff_hot,
-* where the sense tree and the 100 pF sense cable put a pole near 64 kHz.
+* where the sense tree and the 100 pF sense cable put a pole near 64 kHz (design review R6, by hand).
 Gerror VSS integ VSET sensed 125u
 Cinteg integ VSS 500p
 Rinteg integ VSS 100meg

@@ -122,7 +122,7 @@ is an error.
 | srrv | 16 sweeps of the whole circuit, tree and direct | 437 s |
 | wwtv | 16 sweeps of the whole circuit, tree and direct | 466 s |
 | idle | power-up, pattern write and idle average | see below |
-| func | power-up, 16 writes, 16 reads, 32 selects | about 26 min wall in that CI run, five corners and three other whole-circuit runs at once |
+| func | power-up, 16 writes, 16 reads, 32 selects | about 26 min wall in that CI run, five corners at once with other whole-circuit runs beside them |
 
 The bbm and idle figures come from their own runs at each corner. CPU times are from single
 `signoff sim` runs on a loaded 8-core machine and vary by about a factor of two with the load.
