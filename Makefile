@@ -12,6 +12,9 @@ all: netlist logic
 
 include sweep.mk
 
+# Build the leaf netlists before any sweep or leakage run
+sweep leak: netlist
+
 # Leaf netlists from xschem
 netlist: $(NETLISTS)
 
@@ -19,6 +22,26 @@ build/netlist/%.spice: schematic/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "netlist: xschem wrote no $@"; exit 1; }
+
+# Layout of mux_slice in Magic, and its schematic for LVS
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE_LEAVES = build/netlist/tg_force.spice build/netlist/tg_sense.spice build/netlist/level_shifter.spice
+
+.PHONY: layout layout-png
+
+layout: build/layout/mux_slice.gds build/netlist/mux_slice.spice
+
+build/layout/mux_slice.gds: layout/mux_slice.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mux_slice.tcl < /dev/null
+	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
+
+build/netlist/mux_slice.spice: spice/mux_slice.spice $(SLICE_LEAVES)
+	@mkdir -p build/netlist
+	cat spice/mux_slice.spice $(SLICE_LEAVES) > $@
+
+layout-png: build/layout/mux_slice.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/mux_slice.gds -rd png=doc/mux_slice.png
 
 # Icarus images for the co-simulated benches
 logic:
@@ -45,7 +68,7 @@ pytest:
 signoff: netlist logic
 	signoff run signoff/bleta.toml -j $(or $(JOBS),4)
 
-test: netlist logic check-generated pytest logic-check signoff
+test: netlist logic layout check-generated pytest logic-check signoff
 
 clean:
 	rm -rf build

@@ -11,11 +11,30 @@ LOGIC_WRAPPERS := func_seq idle_seq bbm_seq
 
 logic: $(LOGIC_WRAPPERS:%=$(IVL_DIR)/%.vvp)
 
+# Build the power-up wrapper too, which requests no path and so stays out of the self-check
+logic: $(IVL_DIR)/vdd_first_seq.vvp
+
 # Compile one d_cosim wrapper as its own root, because ivlng takes the first top-level module it finds
 $(IVL_DIR)/%_seq.vvp: benches/sv/%_seq.sv $(SEQ_SOURCES) $(RTL_SOURCES) $(RTL_INCLUDES)
 	@mkdir -p $(@D)
 	@echo "logic: compiling $*_seq"
 	iverilog $(IVL_FLAGS) -s $*_seq -o $@ $(RTL_SOURCES) $(SEQ_SOURCES) $<
+
+# Build the whole-circuit images from copies at a 100 ns time precision. Icarus cannot step back,
+# and the bridge stops the run when ngspice rejects an analog step that ends more than one
+# precision tick behind the logic, so these benches keep their largest step within one tick.
+COARSE_WRAPPERS := func_seq idle_seq
+COARSE_SOURCES   = $(RTL_SOURCES) $(SEQ_SOURCES) benches/sv/$*_seq.sv
+
+$(COARSE_WRAPPERS:%=$(IVL_DIR)/%.vvp): $(IVL_DIR)/%_seq.vvp: benches/sv/%_seq.sv $(SEQ_SOURCES) $(RTL_SOURCES) $(RTL_INCLUDES)
+	@mkdir -p $(IVL_DIR)/coarse_$*
+	@echo "logic: compiling $*_seq at a 100 ns time precision"
+	@for source in $(COARSE_SOURCES); do \
+	  copy=$(IVL_DIR)/coarse_$*/$$(basename $$source); \
+	  sed 's#^`timescale 1ns/1ns$$#`timescale 100ns/100ns#' $$source > $$copy; \
+	  grep -qx '`timescale 100ns/100ns' $$copy || { echo "logic: $$source has no 1ns/1ns timescale to coarsen"; exit 1; }; \
+	done
+	iverilog $(IVL_FLAGS) -s $*_seq -o $@ $(addprefix $(IVL_DIR)/coarse_$*/,$(notdir $(COARSE_SOURCES)))
 
 $(IVL_DIR)/tb_logic.vvp: benches/sv/tb_logic.sv $(LOGIC_WRAPPERS:%=benches/sv/%.sv) $(SEQ_SOURCES) \
                          $(RTL_SOURCES) $(RTL_INCLUDES)

@@ -271,6 +271,248 @@ Rdrive_sel2_3 sel2_3_o sel2_3_a 1k
 Xbuf_sel2_3 sel2_3_a 0 0 vdd_supply vdd_supply sel2_3 sky130_fd_sc_hd__buf_2
 Cwire_sel2_3 sel2_3 0 10f
 
+* reference copy with no voltage between its lines
+* A second multiplexer with its own supplies, buffers and lines, driven by the same logic, holds
+* every line at one common level, so no current can be conducted between two of its lines. The
+* common level is that of the old line of each change during its window (low, high, low), and
+* the old line's current in this copy is the charge that the gates and the swinging nodes couple
+* into a line at that level. The first copy's old-line current less this one is the conducted
+* part. Both copies run in the same transient, so the two currents share their time points. What
+* is left is the group bus swinging by the line step at the make, coupled through the off switch
+* and the wiring into the old line, and the later make of the reference copy, whose new line sits
+* at the other level (reference_skew_ps). Both appear as extra cross current, so the figure errs
+* low.
+Vvddh_ref vddh_ref_src 0 {vddh}
+Rvddh_ref vddh_ref_src vddh_ref_supply 1
+Vvdd_ref vdd_ref_src 0 {vdd}
+Rvdd_ref vdd_ref_src vdd_ref_supply 1
+Cdecouple_vdd_ref vdd_ref_supply 0 1n
+Cdecouple_vddh_ref vddh_ref_supply 0 1n
+Xmux_ref force_ref sense_ref bl0_ref bl1_ref bl2_ref bl3_ref bl4_ref bl5_ref bl6_ref bl7_ref bl8_ref
++ bl9_ref bl10_ref bl11_ref bl12_ref bl13_ref bl14_ref bl15_ref blc0_ref blc1_ref blc2_ref blc3_ref
++ blc4_ref blc5_ref blc6_ref blc7_ref blc8_ref blc9_ref blc10_ref blc11_ref blc12_ref blc13_ref
++ blc14_ref blc15_ref sel1_0_ref sel1_1_ref sel1_2_ref sel1_3_ref sel1_4_ref sel1_5_ref sel1_6_ref
++ sel1_7_ref sel1_8_ref sel1_9_ref sel1_10_ref sel1_11_ref sel1_12_ref sel1_13_ref sel1_14_ref
++ sel1_15_ref sel1_16_ref sel1_17_ref sel1_18_ref sel1_19_ref sel1_20_ref sel1_21_ref sel1_22_ref
++ sel1_23_ref sel1_24_ref sel1_25_ref sel1_26_ref sel1_27_ref sel1_28_ref sel1_29_ref sel1_30_ref
++ sel1_31_ref sel2_0_ref sel2_1_ref sel2_2_ref sel2_3_ref vdd_ref_supply vddh_ref_supply 0 bl_mux
+Rmeter_force_ref force_ref 0 10G
+Cprobe_force_ref force_ref 0 1p
+Rmeter_sense_ref sense_ref 0 10G
+Cprobe_sense_ref sense_ref 0 1p
+
+* common level, moved in 100 ns while line 1 is selected and again while line 9 is selected
+Vlevel_ref level_ref 0 pwl(0 {vdd/2 - 0.25} 5.2u {vdd/2 - 0.25} 5.3u {vdd/2 + 0.25}
++ 7.2u {vdd/2 + 0.25} 7.3u {vdd/2 - 0.25})
+
+* lines held at the common level
+Rhold_ref_bl0 level_ref hold_ref_bl0 4.7k
+Ccolumn_ref_bl0 hold_ref_bl0 0 30f
+Vmeter_ref_bl0 hold_ref_bl0 bl0_ref 0
+Rhold_ref_bl1 level_ref hold_ref_bl1 4.7k
+Ccolumn_ref_bl1 hold_ref_bl1 0 30f
+Vmeter_ref_bl1 hold_ref_bl1 bl1_ref 0
+Rhold_ref_bl2 level_ref hold_ref_bl2 4.7k
+Ccolumn_ref_bl2 hold_ref_bl2 0 30f
+Vmeter_ref_bl2 hold_ref_bl2 bl2_ref 0
+Rhold_ref_bl3 level_ref hold_ref_bl3 4.7k
+Ccolumn_ref_bl3 hold_ref_bl3 0 30f
+Vmeter_ref_bl3 hold_ref_bl3 bl3_ref 0
+Rhold_ref_bl4 level_ref hold_ref_bl4 4.7k
+Ccolumn_ref_bl4 hold_ref_bl4 0 30f
+Vmeter_ref_bl4 hold_ref_bl4 bl4_ref 0
+Rhold_ref_bl5 level_ref hold_ref_bl5 4.7k
+Ccolumn_ref_bl5 hold_ref_bl5 0 30f
+Vmeter_ref_bl5 hold_ref_bl5 bl5_ref 0
+Rhold_ref_bl6 level_ref hold_ref_bl6 4.7k
+Ccolumn_ref_bl6 hold_ref_bl6 0 30f
+Vmeter_ref_bl6 hold_ref_bl6 bl6_ref 0
+Rhold_ref_bl7 level_ref hold_ref_bl7 4.7k
+Ccolumn_ref_bl7 hold_ref_bl7 0 30f
+Vmeter_ref_bl7 hold_ref_bl7 bl7_ref 0
+Rhold_ref_bl8 level_ref hold_ref_bl8 4.7k
+Ccolumn_ref_bl8 hold_ref_bl8 0 30f
+Vmeter_ref_bl8 hold_ref_bl8 bl8_ref 0
+Rhold_ref_bl9 level_ref hold_ref_bl9 4.7k
+Ccolumn_ref_bl9 hold_ref_bl9 0 30f
+Vmeter_ref_bl9 hold_ref_bl9 bl9_ref 0
+Rhold_ref_bl10 level_ref hold_ref_bl10 4.7k
+Ccolumn_ref_bl10 hold_ref_bl10 0 30f
+Vmeter_ref_bl10 hold_ref_bl10 bl10_ref 0
+Rhold_ref_bl11 level_ref hold_ref_bl11 4.7k
+Ccolumn_ref_bl11 hold_ref_bl11 0 30f
+Vmeter_ref_bl11 hold_ref_bl11 bl11_ref 0
+Rhold_ref_bl12 level_ref hold_ref_bl12 4.7k
+Ccolumn_ref_bl12 hold_ref_bl12 0 30f
+Vmeter_ref_bl12 hold_ref_bl12 bl12_ref 0
+Rhold_ref_bl13 level_ref hold_ref_bl13 4.7k
+Ccolumn_ref_bl13 hold_ref_bl13 0 30f
+Vmeter_ref_bl13 hold_ref_bl13 bl13_ref 0
+Rhold_ref_bl14 level_ref hold_ref_bl14 4.7k
+Ccolumn_ref_bl14 hold_ref_bl14 0 30f
+Vmeter_ref_bl14 hold_ref_bl14 bl14_ref 0
+Rhold_ref_bl15 level_ref hold_ref_bl15 4.7k
+Ccolumn_ref_bl15 hold_ref_bl15 0 30f
+Vmeter_ref_bl15 hold_ref_bl15 bl15_ref 0
+Rhold_ref_blc0 level_ref hold_ref_blc0 4.7k
+Ccolumn_ref_blc0 hold_ref_blc0 0 30f
+Vmeter_ref_blc0 hold_ref_blc0 blc0_ref 0
+Rhold_ref_blc1 level_ref hold_ref_blc1 4.7k
+Ccolumn_ref_blc1 hold_ref_blc1 0 30f
+Vmeter_ref_blc1 hold_ref_blc1 blc1_ref 0
+Rhold_ref_blc2 level_ref hold_ref_blc2 4.7k
+Ccolumn_ref_blc2 hold_ref_blc2 0 30f
+Vmeter_ref_blc2 hold_ref_blc2 blc2_ref 0
+Rhold_ref_blc3 level_ref hold_ref_blc3 4.7k
+Ccolumn_ref_blc3 hold_ref_blc3 0 30f
+Vmeter_ref_blc3 hold_ref_blc3 blc3_ref 0
+Rhold_ref_blc4 level_ref hold_ref_blc4 4.7k
+Ccolumn_ref_blc4 hold_ref_blc4 0 30f
+Vmeter_ref_blc4 hold_ref_blc4 blc4_ref 0
+Rhold_ref_blc5 level_ref hold_ref_blc5 4.7k
+Ccolumn_ref_blc5 hold_ref_blc5 0 30f
+Vmeter_ref_blc5 hold_ref_blc5 blc5_ref 0
+Rhold_ref_blc6 level_ref hold_ref_blc6 4.7k
+Ccolumn_ref_blc6 hold_ref_blc6 0 30f
+Vmeter_ref_blc6 hold_ref_blc6 blc6_ref 0
+Rhold_ref_blc7 level_ref hold_ref_blc7 4.7k
+Ccolumn_ref_blc7 hold_ref_blc7 0 30f
+Vmeter_ref_blc7 hold_ref_blc7 blc7_ref 0
+Rhold_ref_blc8 level_ref hold_ref_blc8 4.7k
+Ccolumn_ref_blc8 hold_ref_blc8 0 30f
+Vmeter_ref_blc8 hold_ref_blc8 blc8_ref 0
+Rhold_ref_blc9 level_ref hold_ref_blc9 4.7k
+Ccolumn_ref_blc9 hold_ref_blc9 0 30f
+Vmeter_ref_blc9 hold_ref_blc9 blc9_ref 0
+Rhold_ref_blc10 level_ref hold_ref_blc10 4.7k
+Ccolumn_ref_blc10 hold_ref_blc10 0 30f
+Vmeter_ref_blc10 hold_ref_blc10 blc10_ref 0
+Rhold_ref_blc11 level_ref hold_ref_blc11 4.7k
+Ccolumn_ref_blc11 hold_ref_blc11 0 30f
+Vmeter_ref_blc11 hold_ref_blc11 blc11_ref 0
+Rhold_ref_blc12 level_ref hold_ref_blc12 4.7k
+Ccolumn_ref_blc12 hold_ref_blc12 0 30f
+Vmeter_ref_blc12 hold_ref_blc12 blc12_ref 0
+Rhold_ref_blc13 level_ref hold_ref_blc13 4.7k
+Ccolumn_ref_blc13 hold_ref_blc13 0 30f
+Vmeter_ref_blc13 hold_ref_blc13 blc13_ref 0
+Rhold_ref_blc14 level_ref hold_ref_blc14 4.7k
+Ccolumn_ref_blc14 hold_ref_blc14 0 30f
+Vmeter_ref_blc14 hold_ref_blc14 blc14_ref 0
+Rhold_ref_blc15 level_ref hold_ref_blc15 4.7k
+Ccolumn_ref_blc15 hold_ref_blc15 0 30f
+Vmeter_ref_blc15 hold_ref_blc15 blc15_ref 0
+
+* the same logic outputs into the reference copy's own buffers
+Rdrive_ref_sel1_0 sel1_0_o sel1_0_ref_a 1k
+Xbuf_ref_sel1_0 sel1_0_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_0_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_0 sel1_0_ref 0 10f
+Rdrive_ref_sel1_1 sel1_1_o sel1_1_ref_a 1k
+Xbuf_ref_sel1_1 sel1_1_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_1_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_1 sel1_1_ref 0 10f
+Rdrive_ref_sel1_2 sel1_2_o sel1_2_ref_a 1k
+Xbuf_ref_sel1_2 sel1_2_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_2_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_2 sel1_2_ref 0 10f
+Rdrive_ref_sel1_3 sel1_3_o sel1_3_ref_a 1k
+Xbuf_ref_sel1_3 sel1_3_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_3_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_3 sel1_3_ref 0 10f
+Rdrive_ref_sel1_4 sel1_4_o sel1_4_ref_a 1k
+Xbuf_ref_sel1_4 sel1_4_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_4_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_4 sel1_4_ref 0 10f
+Rdrive_ref_sel1_5 sel1_5_o sel1_5_ref_a 1k
+Xbuf_ref_sel1_5 sel1_5_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_5_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_5 sel1_5_ref 0 10f
+Rdrive_ref_sel1_6 sel1_6_o sel1_6_ref_a 1k
+Xbuf_ref_sel1_6 sel1_6_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_6_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_6 sel1_6_ref 0 10f
+Rdrive_ref_sel1_7 sel1_7_o sel1_7_ref_a 1k
+Xbuf_ref_sel1_7 sel1_7_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_7_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_7 sel1_7_ref 0 10f
+Rdrive_ref_sel1_8 sel1_8_o sel1_8_ref_a 1k
+Xbuf_ref_sel1_8 sel1_8_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_8_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_8 sel1_8_ref 0 10f
+Rdrive_ref_sel1_9 sel1_9_o sel1_9_ref_a 1k
+Xbuf_ref_sel1_9 sel1_9_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_9_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_9 sel1_9_ref 0 10f
+Rdrive_ref_sel1_10 sel1_10_o sel1_10_ref_a 1k
+Xbuf_ref_sel1_10 sel1_10_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_10_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_10 sel1_10_ref 0 10f
+Rdrive_ref_sel1_11 sel1_11_o sel1_11_ref_a 1k
+Xbuf_ref_sel1_11 sel1_11_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_11_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_11 sel1_11_ref 0 10f
+Rdrive_ref_sel1_12 sel1_12_o sel1_12_ref_a 1k
+Xbuf_ref_sel1_12 sel1_12_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_12_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_12 sel1_12_ref 0 10f
+Rdrive_ref_sel1_13 sel1_13_o sel1_13_ref_a 1k
+Xbuf_ref_sel1_13 sel1_13_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_13_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_13 sel1_13_ref 0 10f
+Rdrive_ref_sel1_14 sel1_14_o sel1_14_ref_a 1k
+Xbuf_ref_sel1_14 sel1_14_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_14_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_14 sel1_14_ref 0 10f
+Rdrive_ref_sel1_15 sel1_15_o sel1_15_ref_a 1k
+Xbuf_ref_sel1_15 sel1_15_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_15_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_15 sel1_15_ref 0 10f
+Rdrive_ref_sel1_16 sel1_16_o sel1_16_ref_a 1k
+Xbuf_ref_sel1_16 sel1_16_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_16_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_16 sel1_16_ref 0 10f
+Rdrive_ref_sel1_17 sel1_17_o sel1_17_ref_a 1k
+Xbuf_ref_sel1_17 sel1_17_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_17_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_17 sel1_17_ref 0 10f
+Rdrive_ref_sel1_18 sel1_18_o sel1_18_ref_a 1k
+Xbuf_ref_sel1_18 sel1_18_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_18_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_18 sel1_18_ref 0 10f
+Rdrive_ref_sel1_19 sel1_19_o sel1_19_ref_a 1k
+Xbuf_ref_sel1_19 sel1_19_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_19_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_19 sel1_19_ref 0 10f
+Rdrive_ref_sel1_20 sel1_20_o sel1_20_ref_a 1k
+Xbuf_ref_sel1_20 sel1_20_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_20_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_20 sel1_20_ref 0 10f
+Rdrive_ref_sel1_21 sel1_21_o sel1_21_ref_a 1k
+Xbuf_ref_sel1_21 sel1_21_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_21_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_21 sel1_21_ref 0 10f
+Rdrive_ref_sel1_22 sel1_22_o sel1_22_ref_a 1k
+Xbuf_ref_sel1_22 sel1_22_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_22_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_22 sel1_22_ref 0 10f
+Rdrive_ref_sel1_23 sel1_23_o sel1_23_ref_a 1k
+Xbuf_ref_sel1_23 sel1_23_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_23_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_23 sel1_23_ref 0 10f
+Rdrive_ref_sel1_24 sel1_24_o sel1_24_ref_a 1k
+Xbuf_ref_sel1_24 sel1_24_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_24_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_24 sel1_24_ref 0 10f
+Rdrive_ref_sel1_25 sel1_25_o sel1_25_ref_a 1k
+Xbuf_ref_sel1_25 sel1_25_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_25_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_25 sel1_25_ref 0 10f
+Rdrive_ref_sel1_26 sel1_26_o sel1_26_ref_a 1k
+Xbuf_ref_sel1_26 sel1_26_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_26_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_26 sel1_26_ref 0 10f
+Rdrive_ref_sel1_27 sel1_27_o sel1_27_ref_a 1k
+Xbuf_ref_sel1_27 sel1_27_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_27_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_27 sel1_27_ref 0 10f
+Rdrive_ref_sel1_28 sel1_28_o sel1_28_ref_a 1k
+Xbuf_ref_sel1_28 sel1_28_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_28_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_28 sel1_28_ref 0 10f
+Rdrive_ref_sel1_29 sel1_29_o sel1_29_ref_a 1k
+Xbuf_ref_sel1_29 sel1_29_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_29_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_29 sel1_29_ref 0 10f
+Rdrive_ref_sel1_30 sel1_30_o sel1_30_ref_a 1k
+Xbuf_ref_sel1_30 sel1_30_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_30_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_30 sel1_30_ref 0 10f
+Rdrive_ref_sel1_31 sel1_31_o sel1_31_ref_a 1k
+Xbuf_ref_sel1_31 sel1_31_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel1_31_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel1_31 sel1_31_ref 0 10f
+Rdrive_ref_sel2_0 sel2_0_o sel2_0_ref_a 1k
+Xbuf_ref_sel2_0 sel2_0_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel2_0_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel2_0 sel2_0_ref 0 10f
+Rdrive_ref_sel2_1 sel2_1_o sel2_1_ref_a 1k
+Xbuf_ref_sel2_1 sel2_1_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel2_1_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel2_1 sel2_1_ref 0 10f
+Rdrive_ref_sel2_2 sel2_2_o sel2_2_ref_a 1k
+Xbuf_ref_sel2_2 sel2_2_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel2_2_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel2_2 sel2_2_ref 0 10f
+Rdrive_ref_sel2_3 sel2_3_o sel2_3_ref_a 1k
+Xbuf_ref_sel2_3 sel2_3_ref_a 0 0 vdd_ref_supply vdd_ref_supply sel2_3_ref sky130_fd_sc_hd__buf_2
+Cwire_ref_sel2_3 sel2_3_ref 0 10f
+
 * analog copies of the sequencer state
 Aview [ busy_d done_d ] [ vbusy vdone ] view_bridge
 .model view_bridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -295,7 +537,15 @@ save i(vmeter_bl0) i(vmeter_bl1) i(vmeter_bl9) i(vmeter_blc9) v(bl0) v(bl1) v(bl
 + v(xmux.xg2.on3) v(xmux.xg2.on4) v(xmux.xg2.on5) v(xmux.xg2.on6) v(xmux.xg2.on7) v(xmux.xg2.on8)
 + v(xmux.xg3.on0) v(xmux.xg3.on1) v(xmux.xg3.on2) v(xmux.xg3.on3) v(xmux.xg3.on4) v(xmux.xg3.on5)
 + v(xmux.xg3.on6) v(xmux.xg3.on7) v(xmux.xg3.on8)
-tran 1n 17u
++ i(vmeter_ref_bl0) i(vmeter_ref_bl1) i(vmeter_ref_bl9) v(xmux_ref.xg0.on0) v(xmux_ref.xg0.on1)
++ v(xmux_ref.xg1.on1) v(xmux_ref.xg3.on1)
+
+* Let the step grow to 4 ns between edges, which takes a third of the time of 1 ns steps. The
+* conducted figure moved by under 7 % between largest steps of 0.5 ns and 10 ns. The raw figure
+* rests on the edge kicks and moved more (0.51 to 0.76 MOhm at sf_hot between 4 ns and 1 ns).
+* At 10 ns a step rejected after a clock edge stopped a run at sf_hot (time reversal in the
+* Icarus shim).
+tran 1n 17u 0 4n
 let half = v(half)[0]
 let half_gate = v(half_gate)[0]
 
@@ -345,6 +595,18 @@ if lines_visited lt 4
   quit 1
 end
 
+* the reference copy must have switched with the first
+set reference_gates = ( xmux_ref.xg0.on0 xmux_ref.xg0.on1 xmux_ref.xg1.on1 xmux_ref.xg3.on1 )
+let reference_visited = 0
+foreach gate $reference_gates
+  let reference_visited = reference_visited + (vecmax(v($gate)) gt half_gate)
+end
+echo "reference_visited = $&reference_visited"
+if reference_visited lt 4
+  echo "bbm: ERROR the reference copy did not switch on lines 0, 1, 9 and 25"
+  quit 1
+end
+
 * find each break and make at the level-1 switch gates
 meas tran done_time when v(vdone)=$&half rise=1
 meas tran break_0 when v(xmux.xg0.on0)=$&half_gate fall=1
@@ -361,40 +623,82 @@ let dead_1_9 = (make_9 - break_1) * 1e9
 let dead_9_25 = (make_25 - break_9) * 1e9
 let dead_min_ns = min(dead_0_1, min(dead_1_9, dead_9_25))
 echo "dead_min_ns = $&dead_min_ns"
+meas tran reference_make_1 when v(xmux_ref.xg0.on1)=$&half_gate rise=1
+meas tran reference_make_9 when v(xmux_ref.xg1.on1)=$&half_gate rise=1
+meas tran reference_make_25 when v(xmux_ref.xg3.on1)=$&half_gate rise=1
+let skew_1 = abs(reference_make_1 - make_1)
+let skew_9 = abs(reference_make_9 - make_9)
+let skew_25 = abs(reference_make_25 - make_25)
+let reference_skew_ps = max(skew_1, max(skew_9, skew_25)) * 1e12
+echo "reference_skew_ps = $&reference_skew_ps"
 
-* resistance between the old and the new line of each change
-* Only current that leaves one line and enters the other counts, because a current of one
-* sign on both is charge taken by the switch gates. Within one group (0 to 1) the figure is
-* still set by charge that the swinging group bus couples through the gates of the switch
-* that is off, not by a conducting path.
+* take each from 100 ns before the first edge of a change to 1 us after its last
+let from_0_1 = min(break_0, make_1) - 1e-7
+let to_0_1 = max(break_0, make_1) + 1e-6
+let from_1_9 = min(break_1, make_9) - 1e-7
+let to_1_9 = max(break_1, make_9) + 1e-6
+let from_9_25 = min(break_9, make_25) - 1e-7
+let to_9_25 = max(break_9, make_25) + 1e-6
+
+* each window must lie where the reference level is flat and equal to its old line's
+let first_fits = (to_0_1 lt 5.2e-6) and (from_1_9 gt 5.3e-6)
+let later_fit = (to_1_9 lt 7.2e-6) and (from_9_25 gt 7.3e-6)
+if (first_fits and later_fit) = 0
+  echo "bbm: ERROR a change window leaves its stretch of the reference level"
+  quit 1
+end
+
+* raw figure of the first cut, from the first copy alone
+* Only current that leaves one line and enters the other counts, because a current of one sign on
+* both is charge taken by the switch gates. The gates of one group still couple charge of opposite
+* signs into its two lines, so this figure is printed for comparison only.
 let into_old = i(vmeter_bl0)
 let into_new = i(vmeter_bl1)
 let cross = (abs(into_old) + abs(into_new) - abs(into_old + into_new)) / 2
-let r_0_1 = abs(v(bl0) - v(bl1)) / (cross + 1e-21)
+let raw_0_1 = abs(v(bl0) - v(bl1)) / (cross + 1e-21)
 let into_old = i(vmeter_bl1)
 let into_new = i(vmeter_bl9)
 let cross = (abs(into_old) + abs(into_new) - abs(into_old + into_new)) / 2
-let r_1_9 = abs(v(bl1) - v(bl9)) / (cross + 1e-21)
+let raw_1_9 = abs(v(bl1) - v(bl9)) / (cross + 1e-21)
 let into_old = i(vmeter_bl9)
 let into_new = i(vmeter_blc9)
 let cross = (abs(into_old) + abs(into_new) - abs(into_old + into_new)) / 2
-let r_9_25 = abs(v(bl9) - v(blc9)) / (cross + 1e-21)
+let raw_9_25 = abs(v(bl9) - v(blc9)) / (cross + 1e-21)
 
-* take each from 100 ns before the break to 1 us after the make
-let from_0_1 = break_0 - 1e-7
-let to_0_1 = make_1 + 1e-6
-let from_1_9 = break_1 - 1e-7
-let to_1_9 = make_9 + 1e-6
-let from_9_25 = break_9 - 1e-7
-let to_9_25 = make_25 + 1e-6
+* conducted resistance, with the reference current taken off the old line
+* A switch edge can kick a line through the other line's level, and there the ratio of two near
+* zeros means nothing, so it is taken only while the lines are 50 mV or more apart. Two made paths
+* in series are well above 1 kOhm against the two 4.7 kOhm holds, so an overlap keeps the lines
+* at least 50 mV apart.
+let into_old = i(vmeter_bl0) - i(vmeter_ref_bl0)
+let into_new = i(vmeter_bl1)
+let cross = (abs(into_old) + abs(into_new) - abs(into_old + into_new)) / 2
+let apart = abs(v(bl0) - v(bl1)) ge 0.05
+let r_0_1 = apart * abs(v(bl0) - v(bl1)) / (cross + 1e-21) + (1 - apart) * 1e12
+let into_old = i(vmeter_bl1) - i(vmeter_ref_bl1)
+let into_new = i(vmeter_bl9)
+let cross = (abs(into_old) + abs(into_new) - abs(into_old + into_new)) / 2
+let apart = abs(v(bl1) - v(bl9)) ge 0.05
+let r_1_9 = apart * abs(v(bl1) - v(bl9)) / (cross + 1e-21) + (1 - apart) * 1e12
+let into_old = i(vmeter_bl9) - i(vmeter_ref_bl9)
+let into_new = i(vmeter_blc9)
+let cross = (abs(into_old) + abs(into_new) - abs(into_old + into_new)) / 2
+let apart = abs(v(bl9) - v(blc9)) ge 0.05
+let r_9_25 = apart * abs(v(bl9) - v(blc9)) / (cross + 1e-21) + (1 - apart) * 1e12
+
+meas tran raw_0_1_min min raw_0_1 from=$&from_0_1 to=$&to_0_1
+meas tran raw_1_9_min min raw_1_9 from=$&from_1_9 to=$&to_1_9
+meas tran raw_9_25_min min raw_9_25 from=$&from_9_25 to=$&to_9_25
 meas tran r_0_1_min min r_0_1 from=$&from_0_1 to=$&to_0_1
 meas tran r_1_9_min min r_1_9 from=$&from_1_9 to=$&to_1_9
 meas tran r_9_25_min min r_9_25 from=$&from_9_25 to=$&to_9_25
+let raw_min = min(raw_0_1_min, min(raw_1_9_min, raw_9_25_min))
 let r_min = min(r_0_1_min, min(r_1_9_min, r_9_25_min))
 
 * report in MOhm, with no current at all capped at 1e6 MOhm (1 TOhm)
+let r_raw_mohm = min(raw_min / 1e6, 1e6)
 let r_min_mohm = min(r_min / 1e6, 1e6)
+echo "r_raw_mohm = $&r_raw_mohm"
 echo "r_min_mohm = $&r_min_mohm"
-rusage cputime
 .endc
 .end

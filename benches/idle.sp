@@ -85,9 +85,11 @@ Asense [ vok out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12
 + sa_d13 sa_d14 sa_d15 ] sense_bridge
 .model sense_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10
 
-* 10 MHz clock
+* 5 MHz clock
+* The logic image runs at a 100 ns time precision (logic.mk), so every edge falls on its grid, and
+* the largest time step below stays within one tick of it.
 Aclock 0 clk clock_source
-.model clock_source d_osc cntl_array=[0 1] freq_array=[10Meg 10Meg] duty_cycle=0.5 init_phase=0
+.model clock_source d_osc cntl_array=[0 1] freq_array=[5Meg 5Meg] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-10 fall_delay=1e-10
 
 * logic outputs through 1 kOhm into the kit buffers of bleta_top
@@ -235,19 +237,10 @@ Rd14 d14_o d14_in 1k
 Rd15 d15_o d15_in 1k
 Rsae sae_o sae_in 1k
 
-* analog copies of the sequencer state
-Aview [ done_d err0_d err1_d err2_d err3_d err4_d err5_d err6_d err7_d ]
-+ [ vdone verr0 verr1 verr2 verr3 verr4 verr5 verr6 verr7 ] view_bridge
+* analog copy of the sequencer's done flag
+Aview [ done_d ] [ vdone ] view_bridge
 .model view_bridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 Rview_done vdone 0 1meg
-Rview_err0 verr0 0 1meg
-Rview_err1 verr1 0 1meg
-Rview_err2 verr2 0 1meg
-Rview_err3 verr3 0 1meg
-Rview_err4 verr4 0 1meg
-Rview_err5 verr5 0 1meg
-Rview_err6 verr6 0 1meg
-Rview_err7 verr7 0 1meg
 
 * levels for the measurements
 Vhalf half 0 {vdd/2}
@@ -259,8 +252,7 @@ set num_threads=1
 * The default trtol of 7 cuts the time of the write by about a third.
 set xtrtol=7
 
-save i(vvdd) i(vvddc) i(vvwl) i(vvddh) v(vddc) v(vdone) v(verr0) v(verr1) v(verr2) v(verr3)
-+ v(verr4) v(verr5) v(verr6) v(verr7) v(half)
+save i(vvdd) i(vvddc) i(vvwl) i(vvddh) v(vddc) v(vdone) v(half)
 
 * save both storage nodes of every cell
 let row = 0
@@ -273,8 +265,8 @@ repeat 16
   let row = row + 1
 end
 
-echo "idle: power-up, pattern write and read, then idle to 115 us"
-tran 100n 115u 0 200n
+echo "idle: power-up and pattern write, then idle to 115 us"
+tran 100n 115u 0 100n
 let half = v(half)[0]
 
 * place the checks after the sequence ends
@@ -287,17 +279,6 @@ if t_to gt 115e-6
   quit 1
 end
 let check_index = mean(time lt t_check) * length(time)
-
-* read errors the logic counted
-let periph_errors = 0
-let weight = 1
-let bit = 0
-repeat 8
-  let periph_errors = periph_errors + weight * (v(verr{$&bit})[check_index] gt half)
-  let weight = weight * 2
-  let bit = bit + 1
-end
-echo "periph_errors = $&periph_errors"
 
 * cells short of a full level, and resolved cells that differ from the pattern
 * Cell (row, col) was written with row[0] ^ row[1] ^ col[0].

@@ -51,14 +51,16 @@ Xmux force sense bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl1
 + sel1_17 sel1_18 sel1_19 sel1_20 sel1_21 sel1_22 sel1_23 sel1_24 sel1_25 sel1_26 sel1_27 sel1_28
 + sel1_29 sel1_30 sel1_31 sel2_0 sel2_1 sel2_2 sel2_3 vdd_rail vddh_rail 0 bl_mux
 
-* load BL0 like a cell, 50 uA at 1 V, and like the bit-line wire with its 16 cells
-Rcell bl0 0 20k
+* load BL0 like a cell, 50 uA at VDD, and like the bit-line wire with its 16 cells
+Rcell bl0 0 {vdd/50u}
 Cbl bl0 0 50f
 
-* SMU in Kelvin sense at 1 V
+* SMU in Kelvin sense at VDD
+* The sense switches are least conducting with the line at VDD, where the sweeps hold it, so the
+* loop has its lowest margin there.
 * The loop is opened at the SMU's own break between the integrator and the output stage, whose
 * input draws no current, so T = -v(xsmu.integ)/v(xsmu.command_in) is exact for any integrator impedance.
-Vset vset 0 1
+Vset vset 0 {vdd}
 Vremote remote 0 {vdd}
 Xsmu force sense vset remote imon 0 smu
 
@@ -117,7 +119,7 @@ end
 set c_cable_max = 0
 set cable_failed = 0
 set measured = 0
-foreach c_cable 100 200 400 1000
+foreach c_cable 100 150 200 300 400 1000
   let c_half = $c_cable * 0.5e-12
   alter c.xsmu.csense_near = $&c_half
   alter c.xsmu.csense_far = $&c_half
@@ -149,7 +151,7 @@ foreach c_cable 100 200 400 1000
 end
 
 * print the figures
-if $loop_ok = 1 & $measured = 4
+if $loop_ok = 1 & $measured = 6
   echo "pm_deg = $pm_nominal"
   echo "f_unity_khz = $f_nominal"
   echo "c_cable_max_pf = $c_cable_max"

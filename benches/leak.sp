@@ -2,6 +2,17 @@
 
 * tight current tolerance and a small gmin: the figure is a nanoampere sum
 .option abstol=1e-15 gmin=1e-15
+
+* Solve with KLU. The buses of the unselected groups float between off switches, and with the
+* default solver the operating point at some biases fell back to a transient one and left a false
+* current of tens of nA.
+.option klu
+* Give every node 100 TOhm to ground. At ss 0 C the off switches conduct femtoamperes, the
+* unselected group buses are left without a defined level, and at one bias of the ss_cold crossing
+* with low passives (path 0.45 V, lines 1.62 V) the operating point fell back to a transient one
+* that left a false 4.7 uA. The shunts carry at most 20 fA per node at 1.98 V, under a picoampere
+* on all the nodes of the path.
+.option rshunt=1e14
 .include $ROOT/spice/mux_slice.spice
 .include $ROOT/spice/bl_mux.spice
 
@@ -61,8 +72,8 @@ Rsense sense_m sense 100
 Vline vset line_m 0
 Rline line_m bl0 100
 
-* other lines at the opposite rail
-Vother vother 0 {vdd}
+* other lines at one level
+Vother vother 0 0
 Rp_bl1 bl1 vother 1k
 Rp_bl2 bl2 vother 1k
 Rp_bl3 bl3 vother 1k
@@ -95,22 +106,54 @@ Rp_blc13 blc13 vother 1k
 Rp_blc14 blc14 vother 1k
 Rp_blc15 blc15 vother 1k
 
+* clamp copies at the pad voltage
+* The two pad clamps sit inside bl_mux with no meter of their own. A copy of each on the same
+* pad level and VDDH, with its own meter, gives the clamp part of the leakage, and the switch part
+* is the total less the clamp part, so it holds the switches' channels, GIDL and junctions.
+Vclamp_force vset clamp_force 0
+Xclamp_force_copy clamp_force vddh_rail 0 pad_clamp
+Vclamp_sense vset clamp_sense 0
+Xclamp_sense_copy clamp_sense vddh_rail 0 pad_clamp
+
 .control
 set num_threads=1
 
-* path at 0 V, other lines at VDD
-op
-let low_na = abs(i(vforce) + i(vsense) + i(vline)) * 1e9
-echo "leak_low_na = $&low_na"
-set low = $&low_na
+* sum the currents into the path at each level, with the other lines at 0 V and at VDD
+* Each part keeps its sign, positive into the path, because clamp and switch currents can cancel.
+let vdd_level = @vdd[dc]
+set vdd_level = "$&vdd_level"
+set worst_na = -1
+set clamp_max_na = 0
+foreach lines_v 0 $vdd_level
+  foreach path_v 0 0.45 0.9 1.35 1.8 $vdd_level
+    alter vset dc = $path_v
+    alter vother dc = $lines_v
+    op
+    let total_na = (i(vforce) + i(vsense) + i(vline)) * 1e9
+    let clamp_na = (i(vclamp_force) + i(vclamp_sense)) * 1e9
+    let switch_na = total_na - clamp_na
+    echo "leak: path $path_v V, lines $lines_v V: total $&total_na nA, clamps $&clamp_na nA, switches $&switch_na nA"
+    if abs(clamp_na) > $clamp_max_na
+      let clamp_size = abs(clamp_na)
+      set clamp_max_na = "$&clamp_size"
+    end
+    if abs(total_na) > $worst_na
+      let worst = abs(total_na)
+      set worst_na = "$&worst"
+      set worst_clamp_na = "$&clamp_na"
+      set worst_switch_na = "$&switch_na"
+      set worst_path_v = $path_v
+      set worst_lines_v = $lines_v
+    end
+  end
+end
 
-* path at VDD, other lines at 0 V
-alter vset dc = $&v(vdd_rail)
-alter vother dc = 0
-op
-let high_na = abs(i(vforce) + i(vsense) + i(vline)) * 1e9
-echo "leak_high_na = $&high_na"
-let leak_na = max($low, high_na)
-echo "leak_na = $&leak_na"
+* figures at the worst bias, and the largest clamp part at any bias
+echo "leak_na = $worst_na"
+echo "leak_clamp_na = $worst_clamp_na"
+echo "leak_switch_na = $worst_switch_na"
+echo "leak_path_v = $worst_path_v"
+echo "leak_lines_v = $worst_lines_v"
+echo "leak_clamp_max_na = $clamp_max_na"
 .endc
 .end

@@ -96,12 +96,18 @@ Vmeter bl0 load 0
 Rload load drive 10k
 Vdrive drive 0 0
 
+* start the unselected group buses at the other lines' level
+* Between off switches these six nodes float on junction leakage, and the operating point often
+* did not converge, so ngspice fell back to a transient one. They are held for the operating point
+* only, and the transient releases them.
+.ic v(xmux.xg1.force_group)=0 v(xmux.xg2.force_group)=0 v(xmux.xg3.force_group)=0
+.ic v(xmux.xg1.sense_group)=0 v(xmux.xg2.sense_group)=0 v(xmux.xg3.sense_group)=0
+
 .control
 set num_threads=1
 set worstv = 0
 
-* The SMU loop is an integrator, so each case is a settled transient: an operating point of the
-* loop can fall back to a transient op that stops before the integrator settles.
+* The SMU loop is an integrator, so each case is a settled transient.
 foreach vs 0.3 0.9 1.5
   foreach dir -1 1
     alter vset dc = $vs

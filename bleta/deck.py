@@ -1,6 +1,7 @@
 """SRRV and WWTV sweep decks"""
 
 import re
+from dataclasses import dataclass
 
 from bleta.finder import SIDES, check_metric, check_side
 
@@ -9,15 +10,18 @@ COLUMNS = 16
 NAMED_CELLS = ((0, 0), (3, 7), (12, 0), (15, 15))
 MODES = ("tree", "direct")
 
-# Supplies ramp at 200 V/s, so the 20 us time step caps the sweep step at 4 mV, under the
-# finder's 5 mV, and output points fall every 1 mV. A flip lands on the time step grid, so
-# a trip is resolved to about 4 mV. The SMU loop (about 8 us time constant) lags the force
-# current by under 2 mV of supply, and the tree and direct paths lag alike.
-RAMP_RATE = 200.0
-OUTPUT_STEP = 5e-6
-MAX_STEP = 20e-6
-HOLD = 200e-6
+# The swept supply moves TRIP_STEP per maximum time step, which is the resolution of a trip.
+# Output points fall every 1 mV of supply.
+RAMP_RATE = 2000.0
+MAX_STEP = 2e-6
+TRIP_STEP = RAMP_RATE * MAX_STEP
+OUTPUT_STEP = 1e-3 / RAMP_RATE
+HOLD = 100e-6
+FIRST_BREAK = 10e-12
+WORD_LINE_START = 10e-6
+WORD_LINE_RISE = 1e-6
 SRRV_END = 0.0
+SOLVER_OPTIONS = "method=gear chgtol=1e-16"
 
 # bench parts
 SOURCE_OHMS = "1k"
@@ -29,6 +33,22 @@ CELL_PATTERN = re.compile(r"r(0|[1-9][0-9]?)c(0|[1-9][0-9]?)")
 
 class DeckError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Selection:
+    row: int
+    column: int
+    side: str
+    mode: str
+
+    @property
+    def line(self):
+        return line_index(self.side, self.column)
+
+    @property
+    def group(self):
+        return self.line // 8
 
 
 def parse_cell(text):
@@ -77,44 +97,79 @@ def top_ports():
     return ports
 
 
-def logic_levels(metric):
-    """Port name and level expression of every logic input of bleta_top."""
-    levels = []
+def logic_levels(metric, selection):
+    """Every logic input of bleta_top and whether it is high for this sweep."""
+    check_metric(metric)
+    tree = selection.mode == "tree"
+    column = selection.column
+    levels = {}
     for b in range(2 * COLUMNS):
-        levels.append((f"sel1_{b}", f"tree==1 && line=={b}"))
+        levels[f"sel1_{b}"] = tree and b == selection.line
     for g in range(4):
-        levels.append((f"sel2_{g}", f"tree==1 && group=={g}"))
+        levels[f"sel2_{g}"] = tree and g == selection.group
     for r in range(ROWS):
-        levels.append((f"wlin{r}", f"row=={r}"))
+        levels[f"wlin{r}"] = r == selection.row
+
+    # Release the precharge of the measured line (SRRV) or of both lines of the column (WWTV)
     for c in range(COLUMNS):
-        if metric == "srrv":
-            levels.append((f"pre_bl_n{c}", f"side==0 && col=={c}"))
-        else:
-            levels.append((f"pre_bl_n{c}", f"col=={c}"))
+        levels[f"pre_bl_n{c}"] = c == column and (metric == "wwtv" or selection.side == "bl")
     for c in range(COLUMNS):
-        if metric == "srrv":
-            levels.append((f"pre_blc_n{c}", f"side==1 && col=={c}"))
-        else:
-            levels.append((f"pre_blc_n{c}", f"col=={c}"))
+        levels[f"pre_blc_n{c}"] = c == column and (metric == "wwtv" or selection.side == "blc")
+
+    # Drive the other line of the column to 0 V in write stress
     for c in range(COLUMNS):
-        levels.append((f"we{c}", "0" if metric == "srrv" else f"col=={c}"))
+        levels[f"we{c}"] = metric == "wwtv" and c == column
     for c in range(COLUMNS):
-        levels.append((f"d{c}", "0" if metric == "srrv" else f"side==0 && col=={c}"))
-    levels.append(("sae", "0"))
+        levels[f"d{c}"] = metric == "wwtv" and c == column and selection.side == "bl"
+    levels["sae"] = False
     return levels
 
 
-def source_lines(metric):
+def relay_states(lines, selection):
+    """Whether each bench relay pair of the direct probe is closed for this sweep."""
+    return {(side, c): selection.mode == "direct" and (side, c) == (selection.side, selection.column)
+            for side, c in lines}
+
+
+def relay_names(side, column):
+    return f"rrelay_force_{side}{column}", f"rrelay_sense_{side}{column}"
+
+
+def sweep_order(cells, sides, modes):
+    """Sweeps grouped by cell state, since only a new state needs a reload."""
+    return [Selection(row, column, side, mode) for side in sides for row, column in cells for mode in modes]
+
+
+def source_lines(levels):
     lines = []
-    for port, condition in logic_levels(metric):
-        value = "0" if condition == "0" else f"{{({condition}) ? vdd : 0}}"
-        lines.append(f"V{port} {port}_src 0 {value}")
+    for port, high in levels.items():
+        lines.append(f"V{port} {port}_src 0 {'{vdd}' if high else '0'}")
         lines.append(f"R{port} {port}_src {port} {SOURCE_OHMS}")
     return lines
 
 
-def state_lines(named):
-    lines = [f".ic v({line_net(side, c)})={{vdd}}" for side in SIDES for c in range(COLUMNS)]
+def relay_lines(states):
+    lines = []
+    for (side, c), closed in states.items():
+        ohms = RELAY_ON_OHMS if closed else RELAY_OFF_OHMS
+        force, sense = relay_names(side, c)
+        lines.append(f"{force.capitalize()} force_direct {line_net(side, c)} {ohms}")
+        lines.append(f"{sense.capitalize()} sense_direct {line_net(side, c)} {ohms}")
+    return lines
+
+
+def smu_nodes(prefix):
+    return [f"v({prefix}.{node})" for node in
+            ("integ", "command", "force_meter", "force_local", "force_far", "sense_end", "sense_far")]
+
+
+def state_lines(named, modes):
+    lines = [".ic v(vddc)={vdd} v(vwl)=0 v(vdd_supply)={vdd} v(vddh_supply)={vddh}"]
+    nodes = ["v(force)", "v(sense)"] + smu_nodes("xsmu")
+    if "direct" in modes:
+        nodes += ["v(force_direct)", "v(sense_direct)"] + smu_nodes("xsmu_direct")
+    lines.append(".ic " + " ".join(f"{node}={{vdd}}" for node in nodes))
+    lines += [f".ic v({line_net(side, c)})={{vdd}}" for side in SIDES for c in range(COLUMNS)]
     for row in range(ROWS):
         for column in range(COLUMNS):
             q, qb = storage_node(row, column, "q"), storage_node(row, column, "qb")
@@ -125,29 +180,51 @@ def state_lines(named):
     return lines
 
 
-def sweep_block(metric, row, column, side, mode):
-    other = "blc" if side == "bl" else "bl"
-    monitor = "imon" if mode == "tree" else "imon_direct"
-    node = measured_node(side)
+def saved_vectors(metric, selections, modes):
+    vectors = [f"v({'imon' if mode == 'tree' else 'imon_direct'})" for mode in modes]
+    vectors.append("v(vddc)" if metric == "srrv" else "v(vwl)")
+    for selection in selections:
+        vectors += curve_nodes(metric, selection)
+    return list(dict.fromkeys(vectors))
+
+
+def curve_nodes(metric, selection):
+    node = measured_node(selection.side)
     opposite = "qb" if node == "q" else "q"
-    swept = "v(vddc)" if metric == "srrv" else "v(vwl)"
-    cell_nodes = [storage_node(row, column, node), storage_node(row, column, opposite)]
+    nodes = [storage_node(selection.row, selection.column, node),
+             storage_node(selection.row, selection.column, opposite)]
     if metric == "wwtv":
-        cell_nodes.append(f"v({line_net(other, column)})")
+        other = "blc" if selection.side == "bl" else "bl"
+        nodes.append(f"v({line_net(other, selection.column)})")
+    return nodes
+
+
+def alter_lines(levels, current, states, current_states):
+    lines = []
+    for port, high in levels.items():
+        if high != current[port]:
+            lines.append(f"alter v{port} dc = {'$&supply' if high else '0'}")
+    for line, closed in states.items():
+        if closed != current_states[line]:
+            ohms = RELAY_ON_OHMS if closed else RELAY_OFF_OHMS
+            lines += [f"alter {name} = {ohms}" for name in relay_names(*line)]
+    return lines
+
+
+def sweep_block(metric, selection, alters):
+    monitor = "imon" if selection.mode == "tree" else "imon_direct"
+    swept = "v(vddc)" if metric == "srrv" else "v(vwl)"
+    nodes = " ".join(curve_nodes(metric, selection))
+    name = curve_name(metric, selection.row, selection.column, selection.side, selection.mode)
     return [
-        f"* {cell_name(row, column)} {side} {mode}",
-        f"alterparam row={row}",
-        f"alterparam col={column}",
-        f"alterparam side={SIDES.index(side)}",
-        f"alterparam tree={1 if mode == 'tree' else 0}",
-        "reset",
+        f"* {cell_name(selection.row, selection.column)} {selection.side} {selection.mode}",
         "let supply = @vvdd[dc]",
+        *alters,
         f"let stop = {HOLD:g} + supply / {RAMP_RATE:g}",
-        f"save v({monitor}) {swept} {' '.join(cell_nodes)}",
         f"tran {OUTPUT_STEP:g} $&stop 0 {MAX_STEP:g} uic",
         "linearize",
         f"let force = v({monitor}) / 1e4",
-        f"wrdata {curve_name(metric, row, column, side, mode)} {swept} force {' '.join(cell_nodes)}",
+        f"wrdata {name} {swept} force {nodes}",
         "destroy all",
         "",
     ]
@@ -178,18 +255,22 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
         if mode not in MODES:
             raise DeckError(f"unknown mode {mode!r}; valid: {', '.join(MODES)}")
     cells = tuple(cells)
-    row, column = cells[0]
+    order = sweep_order(cells, tuple(sides), tuple(modes))
+    first = order[0]
     lines_used = sorted({(s, c) for _, c in cells for s in sides}, key=lambda sc: line_index(*sc))
+    netlist_levels = logic_levels(metric, first)
+    netlist_states = relay_states(lines_used, first)
 
     ramp = f"{{{HOLD:g}+vdd/{RAMP_RATE:g}}}"
     if metric == "srrv":
         title = "* SRRV sweeps through the tree and by direct probing"
         vddc = f"pwl(0 {{vdd}} {HOLD:g} {{vdd}} {ramp} {SRRV_END:g})"
-        vwl = "{vdd}"
+        rise = WORD_LINE_START + WORD_LINE_RISE
+        vwl = f"pwl(0 0 {FIRST_BREAK:g} 0 {WORD_LINE_START:g} 0 {rise:g} {{vdd}})"
     else:
         title = "* WWTV sweeps through the tree and by direct probing"
         vddc = "{vdd}"
-        vwl = f"pwl(0 0 {HOLD:g} 0 {ramp} {{vdd}})"
+        vwl = f"pwl(0 0 {FIRST_BREAK:g} 0 {HOLD:g} 0 {ramp} {{vdd}})"
     if modes == ("tree",):
         title = title.replace(" and by direct probing", "")
 
@@ -204,27 +285,34 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
         ".option num_threads=1",
         "* KLU factors this matrix of about 17k equations a third faster than Sparse",
         ".option klu",
+        "* A cell node holds 1 to 3 fC, below the default charge tolerance of 10 fC, so the time step",
+        "* control would not see a cell move, and a cell could change state within one long step.",
+        "* The tighter tolerance makes every cell flip a resolved transient. Keep device bypass off:",
+        "* with bypass on, a quiet cell was left at its metastable point as its word-line rose.",
+        f".option {SOLVER_OPTIONS}",
         "",
-        "* sweep selection",
-        f".param row={row} col={column} side=0 tree=1",
-        ".param line={side*16+col} group={floor(line/8)}",
+        "* cell state of the first sweeps",
+        f".param side={SIDES.index(first.side)}",
         "",
         "* supplies",
         "* The rails are not named vdd or vddh. In HSPICE compatibility mode ngspice turns a node",
         "* named like a parameter into a floating node on an instance of about 100 or more ports.",
         "Vvdd vdd_supply 0 {vdd}",
         "Vvddh vddh_supply 0 {vddh}",
-        "* The swept supply ramps slowly instead of a dc sweep. In HSPICE compatibility mode ngspice",
-        "* solves every dc point from scratch, and with the SMU loop each point can land in either",
-        "* cell state.",
+        "* The swept supply ramps instead of a dc sweep. In HSPICE compatibility mode ngspice solves",
+        "* every dc point from scratch, and with the SMU loop each point can land in either cell state.",
+        "* VWL starts at 0 V, so no word-line opens while the logic settles from its 0 V start, and",
+        "* the SRRV word-line rises at 10 us. The corner at 10 ps holds the first time step below",
+        "* 1 ps, so the start from the initial conditions is a resolved transient. A first step of",
+        "* a few ns left cells flipped or at their metastable point.",
         f"Vvddc vddc 0 {vddc}",
         f"Vvwl vwl 0 {vwl}",
         "",
         "* array under test",
         "Xtop " + " ".join(top_ports()) + " bleta_top",
         "",
-        "* logic inputs through 1 kOhm source resistance",
-        *source_lines(metric),
+        "* logic inputs through 1 kOhm source resistance, set for the first sweep",
+        *source_lines(netlist_levels),
         "",
         "* tree SMU in remote sense",
         "Xsmu force sense vset remote imon 0 smu",
@@ -237,29 +325,37 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
             "",
             "* direct SMU on bench relays, 100 Ohm closed and 1 TOhm open",
             "Xsmu_direct force_direct sense_direct vset remote imon_direct 0 smu",
+            *relay_lines(netlist_states),
         ]
-        for side, c in lines_used:
-            b = line_index(side, c)
-            state = f"{{(tree==0 && line=={b}) ? {RELAY_ON_OHMS} : {RELAY_OFF_OHMS}}}"
-            out.append(f"Rrelay_force_{side}{c} force_direct {line_net(side, c)} {state}")
-            out.append(f"Rrelay_sense_{side}{c} sense_direct {line_net(side, c)} {state}")
+    save = f"save {' '.join(saved_vectors(metric, order, modes))}"
     out += [
         "",
         "* cell states",
         "* Each sweep starts from these states with uic and settles during the hold. An operating",
         "* point with this many .ic nodes costs minutes, because ngspice clears each node's matrix",
-        "* row on every iteration. The bit-lines start high so that no precharged line writes a",
-        "* cell of the selected row while the word-line rises.",
-        *state_lines(set(cells)),
+        "* row on every iteration. uic takes each device's initial bias from these node values, so",
+        "* the supplies, the SMUs and their cables start at their working levels too. An SMU that",
+        "* started at 0 V would pull its bit-line down through the relay and disturb the cells on it.",
+        *state_lines(set(cells), modes),
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        save,
         "",
     ]
-    for row, column in cells:
-        for side in sides:
-            for mode in modes:
-                out += sweep_block(metric, row, column, side, mode)
+
+    # Set the logic levels and relays with alter, and reload only for a new cell state
+    current, current_states = dict(netlist_levels), dict(netlist_states)
+    state = first.side
+    for selection in order:
+        if selection.side != state:
+            state = selection.side
+            out += [f"* cell state for {state}", f"alterparam side={SIDES.index(state)}", "reset", save, ""]
+            current, current_states = dict(netlist_levels), dict(netlist_states)
+        levels = logic_levels(metric, selection)
+        states = relay_states(lines_used, selection)
+        out += sweep_block(metric, selection, alter_lines(levels, current, states, current_states))
+        current, current_states = levels, states
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"

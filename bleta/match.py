@@ -59,7 +59,7 @@ def load_side(folder, metric, row, column, side, mode, vdd, label="schematic"):
         raise CurveError(f"{name}: cell did not start with '0' on {side} "
                          f"(nodes {start_low:.3f} V and {start_high:.3f} V)")
 
-    sweep = Sweep.planned(metric, vdd, srrv_end=deck.SRRV_END)
+    sweep = Sweep.planned(metric, vdd, srrv_end=deck.SRRV_END, max_step=deck.TRIP_STEP)
     result = find_trip(columns[swept_column(metric)][ramp], columns["force"][ramp], sweep, side, label)
     other = float(np.max(columns[other_line][ramp])) if metric == "wwtv" else None
     return SideCurve(result, other)

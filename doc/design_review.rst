@@ -100,3 +100,107 @@ are on the pending list (``signoff/pending``).
        the cell a write failure, which the finder reports and the match rows cannot pass.
      - ``tests/test_finder.py::test_wwtv_write_failure_either_side`` (failing side first and
        second)
+
+Review of the first cut
+-----------------------
+
+A review of the first cut (commit 267df75) found six faults, L1 to L6. A later reading of the
+repairs against the plan found four more, A1 to A4. The figures named are those of the runs in the
+README's results table unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in this project
+     - Covered by
+   * - L1
+     - SRRV through the tree disagreed with direct probing under mismatch (samples 1, 2, 3 and 5
+       at tt, 0.76 to 1 V apart). The cause was the solver: with 20 us steps a cell with a small
+       read margin could land in its other state within one step, and the 10 fC default charge
+       tolerance did not see a cell node of 1 to 3 fC move.
+     - blocks ``srrv_match_mismatch``
+     - The sweeps integrate with Gear at a charge tolerance of 0.1 fC, ramp at 2000 V/s with a
+       2 us maximum step (4 mV of supply), start from a first step below 1 ps, raise the SRRV
+       word-line 10 us after the start, and change the selection between sweeps with ``alter``,
+       so one run reloads the circuit once. The settings, the failing case and the attempts are
+       in the note on the time step of the SRRV and WWTV sweeps.
+     - rows ``srrv_match_mismatch`` and ``wwtv_match_mismatch``; a halving check (2 us against
+       1 us) on two mismatch samples and sf_hot for both metrics moved no trip point by more than
+       3 mV, below the 4 mV resolution; ``tests/test_deck.py``
+   * - L2
+     - ``make sweep`` on a fresh clone stopped at once with "leaf netlists missing".
+     - blocks the README's first command
+     - ``make sweep`` and ``make leak`` depend on the netlists they use.
+     - ``tests/test_fresh_clone.py`` runs ``make -n sweep`` and ``make -n leak`` on a copy of the
+       tracked files; it fails on the Makefile of the first cut
+   * - L3
+     - The leak bench summed signed currents at two biases only, so clamp and switch currents
+       could cancel at a bias it did not run.
+     - risks ``leakage``
+     - The bench holds the path at 0, 0.45, 0.9, 1.35, 1.8 V and VDD with the other lines at 0 V
+       and at VDD, reports the worst bias, and prints the clamp part (from metered copies of the
+       two pad clamps) and the switch part apart.
+     - leak bench: ``leak_clamp_na``, ``leak_switch_na``, ``leak_path_v``, ``leak_lines_v`` and
+       ``leak_clamp_max_na`` beside ``leak_na``
+   * - L4
+     - The break-before-make figure was set by displacement current: 1.34 MOhm at sf_hot, 1.6 ns
+       before the new switch's gate crossed its half level and 400 ns after the old path broke.
+     - false alarm, or a hidden overlap
+     - A second multiplexer, driven by the same logic, holds all its lines at the old line's
+       level, so it can conduct nothing between lines. Its old-line current, the coupled charge,
+       is taken off the first copy's, and the ratio is taken only while the two lines are 50 mV or
+       more apart. ``r_min_mohm`` is the conducted figure and ``r_raw_mohm`` the first cut's.
+     - row ``break_before_make`` on ``r_min_mohm``; planted fault
+       ``tests/faults/select_make_before_break.patch`` (caught at about 1.5 kOhm)
+   * - L5
+     - A clean-clone CI run cost about 400 CPU-minutes, too much for a 2-core machine within
+       CI's 120 minutes.
+     - blocks CI on small machines
+     - func: 100 ns Verilog precision in the bench images, a 5 MHz bench clock and a 100 ns
+       maximum step; idle: write only, a 5 MHz clock; srrv and wwtv: one reload per run. The CI
+       script prints its own CPU total.
+     - the CPU total printed by ``.ci/run``; CPU per bench in the README
+   * - L6
+     - ``func_bl_range`` was unmet: 1.96 V at the make of a path and 1.98 V at the start of a
+       write.
+     - project row unmet
+     - The bench makes a path while the precharge still holds the line and only then stresses
+       the cell; the select closes the group one clock before the line; the level shifter's latch
+       pfets are 4 um long, which slows the switch gates; the array logic sets the write data one
+       clock before it enables the driver and releases the precharge; the data inverters are
+       1 um long. Attempts and figures are in the design failure notes under "Bit-line kicks
+       above VDD".
+     - project row ``func_bl_range`` at the five corners
+   * - A1
+     - The lshift bench named the multiplexer slice but not its leaf cells, so under a layout
+       its run lacked them.
+     - blocks ``lshift_margin`` and ``lshift_turn_off``
+     - The leaf cells are listed with the slice in the configuration's library.
+     - lshift bench at the five corners and the crossings
+   * - A2
+     - The planted fault on a switch pfet's gate was no longer caught once the slice was drawn,
+       because the slice's layout hides the schematic the patch edits.
+     - a planted fault that proves nothing
+     - The gate fault moved to the slice's configuration, where LVS catches it, and the whole
+       circuit has a new planted fault: a pad clamp whose diode goes to the wrong rail, caught by
+       ``leakage``.
+     - ``signoff/slice.toml`` fault ``tg_force_pfet_gate`` (lvs); ``signoff/bleta.toml`` fault
+       ``pad_clamp_rail`` (spec:leakage)
+   * - A3
+     - Breaking a path while the word-line is still on can pull the floating bit-line down by up
+       to about 1 V and flip a stored '1' (the line fell to 0.46 V at sf_hot).
+     - wrong data in the array
+     - The bench sequence ends the stress, waits five slow clocks with the precharge holding the
+       line again, and only then breaks the path. The README states the rule for users.
+     - ``benches/sv/tb_logic.sv`` (a path breaks only on a held line with every word-line off);
+       rows ``function_tt`` and ``function`` (``func.errors``)
+   * - A4
+     - The Kelvin loop bench was biased at 1 V, and its 200 pF cable figure does not hold at VDD.
+     - wrong datasheet figure
+     - The bench holds the set point at VDD with a 50 uA cell; the README quotes 150 pF, the
+       largest cable with margin at every corner.
+     - row ``kelvin_phase_margin``; ``c_cable_max_pf``

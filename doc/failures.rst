@@ -64,19 +64,25 @@ wrappers split their outputs into vectors of at most 32 bits.
 Co-simulated logic ahead of the analog time
 -------------------------------------------
 
-The whole-circuit runs print "time reversal in Icarus Shim VPI" at ss_cold, ff_hot, fs_cold and
+The whole-circuit runs printed "time reversal in Icarus Shim VPI" at ss_cold, ff_hot, fs_cold and
 sf_hot, one to fifty times each, during the writes and at the first select. ngspice passes a
 digital event to the logic at a tentative analog time point and steps back when that point is
 rejected. The native XSPICE gates step back with it, but the Icarus simulation cannot, and it
-reports an error whenever it is more than one Verilog tick (1 ns) ahead. Three arrangements were
-tried: a d_osc clock straight into the logic (one or two errors per corner, none at tt), digital
-ring clocks with the sense outputs registered on the falling edge (one to three per corner), and
-a d_osc clock delayed by 0.5 ns (forty to fifty per corner). A coarser Verilog time unit does not
-help, because the bridge counts ticks in the simulation precision. The bench keeps the first
-arrangement. After the bench changes of the next note (faster SMU loop, 1 MHz bench clock while a
-path is made, KLU), signoff sim func printed no time reversal at any of the five corners, and the
-function row was met at all of them. Nothing in that change addresses the cause, so the message
-may come back with another change to the circuit or the bench.
+reports an error whenever it is more than one Verilog tick ahead. In the first cut, a d_osc clock
+straight into the logic gave one or two errors per corner, digital ring clocks with the sense
+outputs registered on the falling edge one to three, and a d_osc clock delayed by 0.5 ns forty to
+fifty. After the bench changes of the next note the message was gone for a while, and it came back
+with the repairs of the first cut's review (the new sequence and switch sizes).
+
+Four more arrangements were run at the corners that showed it. A clock sent through a DAC and back
+through an ADC bridge, so that the logic sees an edge only at an accepted analog point, removed
+the message but took the func run at tt to 1047 s. A narrow clock pulse broke the logic's timing.
+Gear integration still gave 39 reversals. The arrangement kept compiles the logic images of the
+func and idle benches with a time precision of 100 ns (``logic.mk``), runs the bench clock at
+5 MHz and 1 MHz so that every edge falls on that grid, and caps the time step at 100 ns, so that a
+rejected step never reaches back more than one tick. The signoff sim func runs of this stop print
+no time reversal at any corner. Halving the maximum step to 50 ns at tt moved no figure of the run
+(FORCE excursion 54.059 against 54.064 mV, every count unchanged) and took 695 s against 487 s.
 
 Function run over the CI time limit
 -----------------------------------
@@ -115,33 +121,88 @@ current times the force-path resistance, had not come back to its set point when
 the next path about 1 us after the sample. The logic was changed to keep the 1 MHz clock until the
 select has broken the path (about 5 us in local sense) and to hold local sense for five slow clocks
 after the make. A later run that saved FORCE showed that guess wrong: FORCE was at 1.83 V at the
-make, and the bit-line peak comes from the switch gates (see "Bit-line kicks above VDD"). The slower break is
-kept, since it brings FORCE within about 25 mV of its set point before each make, but it does not
-fix the peak.
-
-Memory of the whole-circuit runs
---------------------------------
-
-Each ngspice run of the whole circuit holds about 2.3 GB. Ten of them at once on a 24 GB machine
-were ended by the kernel's out-of-memory killer. The CI script sets the number of parallel jobs
-from the free memory as well as the cores.
-
-Complementary bit-line in write stress
---------------------------------------
-
-The wwtv bench showed the complementary bit-line at 15 to 35 mV during write stress, against the
-5 mV row of the design review, because the write driver's two stacked 2 um nfets carry the cell's
-read current. Both stacks are now 16 um in four fingers: signoff sim wwtv gives 2.8, 1.8, 4.4, 2.3
-and 2.2 mV at tt, ss_cold, ff_hot, fs_cold and sf_hot.
-
-Bit-line kicks above VDD
+make, and the bit-line peak comes from the switch gates (see "Bit-line kicks above VDD
 ------------------------
 
-After the wider write driver, func counts 24 bit-lines that leave VDD plus 0.1 V at every corner.
-Two runs at tt that saved the bit-lines, at a 5 ns and a 20 ns print step, show two kicks, each
-2 ns or shorter. At the make of a path the bit-line peaks at 1.96 V while the switch gates swing
-to VDDH, and is back within 5 ns. The attribution to the level-1 force nfet, several times wider
-than its 1 um pfet, coupling more gate charge into the bit-line than the pfet takes out, comes from
-the device sizes; no run separated the devices. At the start of a write the precharge pfet gate and the 16 um driver gates rise in the same
-clock and kick the bit-line that the driver then pulls down: up to 1.98 V for about 0.2 ns. Neither
-is fixed yet; the row stays on the pending list with both causes.
+After the wider write driver, func counted 24 bit-lines that left VDD plus 0.1 V at every corner.
+Two runs at tt that saved the bit-lines, at a 5 ns and a 20 ns print step, showed two kicks, each
+2 ns or shorter. At the make of a path the bit-line peaked at 1.96 V while the switch gates swung
+to VDDH, and was back within 5 ns. At the start of a write the precharge pfet gate and the 16 um
+driver gates rose in the same clock and kicked the bit-line that the driver then pulled down: up
+to 1.98 V for about 0.2 ns.
+
+The attempts at the make of a path, each a signoff sim func run at tt with the bit-lines saved,
+with the highest bit-line seen:
+
+#. The select closes the level-2 (group) switch one clock before the level-1 switch, so that the
+   line's switch makes into a bus already held: 1.956 V against 1.964 V. Kept, as it costs nothing.
+#. A wider level-1 pfet to take out the charge that the nfet couples in (2, 3 and 4 um at the new
+   nfet size): 2.106, 2.079 and 2.064 V. The pfet makes the kick worse, so the attribution to
+   unbalanced gate charge in the first cut's note was wrong, and the pfet stays at 1 um.
+#. The bench makes the path while the precharge still holds the line and starts the read stress
+   only once the path is made: 1.886 V at the first cut's sizes and 1.951 V at the new ones; with
+   the group switch first, 1.885 V.
+#. The level shifter's latch pfets at L = 4 um, which slows the switch gate edges: 1.845 V.
+
+At the start of a write, the array logic now sets the data one clock before it enables the driver
+and releases the precharge: 1.848 V. The data edge on a column that is still held gave 1.915 V, so
+the data inverters were lengthened to L = 1 um, which slows that edge: the highest bit-line then
+was 1.841 V and the lowest -0.021 V over the run. The row is met at the five corners in the runs of
+the results table.
+
+Breaking a path with the word-line on
+-------------------------------------
+
+A review of the repairs found that the bench broke a path while the read stress still held the
+word-line on. The falling switch gates pulled the floating bit-line down, at sf_hot to 0.46 V, and a
+cell holding '1' on that side can flip. The bench sequence now ends the stress, returns to local
+sense, waits five slow clocks with the precharge holding the line, and only then breaks the path on
+the fast clock. The logic self-check fails if a path breaks while any word-line is on or its line
+is not held. The README states the same rule for users of the IP.
+
+Operating point of the leak bench
+---------------------------------
+
+The leak bench ran one operating point per bias. Two faults came up. With ngspice's default
+solver, the operating point at some biases fell back to a transient one and left a false current
+of tens of nA; KLU solves those biases directly. In the crossing run at ss 0 C with low passives,
+one bias (path 0.45 V, lines 1.62 V) still fell back to a transient operating point and gave
+4.7 uA, while its neighbours gave picoamperes: at 0 C the off switches conduct femtoamperes and the
+unselected group buses have no defined level. A DC sweep over the path level did not help either
+(its points alternated by hundreds of nA). The bench now gives every node 100 TOhm to ground
+(``rshunt``), which carries at most 20 fA per node; every bias of every corner and crossing then
+converges without a fallback, and the ff_hot figure did not move (0.43223 against 0.43224 nA).
+
+Operating point of the verr and ierr benches
+--------------------------------------------
+
+The verr and ierr benches printed "an operating point converged only by ngspice's transient
+fallback". The buses of the unselected groups float between off switches. Both benches now hold
+those buses at 0 V by initial conditions for the operating point only, and the transient that
+settles the SMU loop releases them.
+
+Break-before-make set by displacement current
+---------------------------------------------
+
+The first cut's break-before-make figure, the smallest ratio of line step to cross current, was
+1.34 MOhm at sf_hot, taken 1.6 ns before the new switch's gate crossed its half level and 400 ns
+after the old path broke: charge that the switch gates couple into the lines, not conduction. The
+bench now runs a reference multiplexer with all its lines at one level, whose old-line current is
+the coupled charge, and subtracts it (see the bench's own comments). The conducted figure is 3.6 to
+8.4 MOhm over the crossing runs, and the planted make-before-break fault gives 1.2 to 1.7 kOhm.
+
+Path resistance at ss 85 C
+--------------------------
+
+The crossing run at ss, 85 C and VDD 1.98 V with high passives gave 2.96 kOhm against the 3 kOhm
+limit with the force nfet at 10.5 by 2 um. The force nfet is now 12 by 2 um in two fingers; the
+project row ``path_resistance_hot`` holds the case at ss_cold's process with 85 C and 1.98 V
+(2.58 kOhm on the extracted slice), and the crossing gives 2.58 kOhm.
+
+Leakage toward the stretch row
+------------------------------
+
+At the first cut's sizes (switch nfets 4.5 by 1 um) the leak bench gave 0.63 nA at ff_hot and
+1.02 nA at sf_hot, over the 0.5 nA stretch row. The off current of the 5 V nfet falls steeply with
+length, so the force nfet went to L = 2 um and the sense nfet to 1 by 2 um; the force nfet was
+widened to keep the path resistance. At 12 by 2 um the bench gives 0.432 nA at ff_hot.

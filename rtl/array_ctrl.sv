@@ -24,13 +24,15 @@ module array_ctrl (
 
   `include "array_modes.svh"
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     S_IDLE,
+    S_DATA,
     S_SETUP,
     S_WORD_FIRST,
     S_WORD_SECOND,
     S_WORD_OFF,
     S_PRECHARGE,
+    S_DATA_OFF,
     S_STRESS
   } state_t;
 
@@ -41,7 +43,10 @@ module array_ctrl (
   logic        side_held;
   logic [15:0] wdata_held;
 
-  assign ready = (state == S_IDLE);
+  logic        writing;
+
+  assign ready   = (state == S_IDLE);
+  assign writing = (mode_held == MODE_WRITE || mode_held == MODE_WRITE_STRESS);
 
   // Sequence state
   always_ff @(posedge clk or negedge rst_n) begin
@@ -62,11 +67,18 @@ module array_ctrl (
             col_held   <= col;
             side_held  <= side;
             wdata_held <= wdata;
-            if (mode == MODE_READ_STRESS || mode == MODE_WRITE_STRESS)
+            if (mode == MODE_WRITE || mode == MODE_WRITE_STRESS)
+              state <= S_DATA;
+            else if (mode == MODE_READ_STRESS)
               state <= S_STRESS;
-            else if (mode == MODE_WRITE || mode == MODE_READ)
+            else if (mode == MODE_READ)
               state <= S_SETUP;
           end
+        S_DATA:
+          if (mode_held == MODE_WRITE_STRESS)
+            state <= S_STRESS;
+          else
+            state <= S_SETUP;
         S_SETUP:       state <= S_WORD_FIRST;
         S_WORD_FIRST:  state <= S_WORD_SECOND;
         S_WORD_SECOND: begin
@@ -75,7 +87,12 @@ module array_ctrl (
           state <= S_WORD_OFF;
         end
         S_WORD_OFF:    state <= S_PRECHARGE;
-        S_PRECHARGE:   state <= S_IDLE;
+        S_PRECHARGE:
+          if (writing)
+            state <= S_DATA_OFF;
+          else
+            state <= S_IDLE;
+        S_DATA_OFF:    state <= S_IDLE;
         S_STRESS:
           if (mode != mode_held)
             state <= S_WORD_OFF;
@@ -98,12 +115,10 @@ module array_ctrl (
         S_IDLE:
           if (start) begin
             case (mode)
-              MODE_WRITE: begin
-                pre_bl_n  <= '1;
-                pre_blc_n <= '1;
-                we        <= '1;
-                d         <= wdata;
-              end
+              // Set the data a clock ahead of the enable and the precharge release, so the edge on
+              // the 16 um gate at the top of each driver stack lands on a held bit-line.
+              MODE_WRITE:
+                d <= wdata;
               MODE_READ: begin
                 pre_bl_n  <= '1;
                 pre_blc_n <= '1;
@@ -115,16 +130,22 @@ module array_ctrl (
                 else
                   pre_bl_n  <= 16'd1 << col;
               end
-              MODE_WRITE_STRESS: begin
-                // Pull the bit-line opposite the addressed one, so the addressed storage node is driven towards 1.
-                wlin      <= 16'd1 << row;
-                pre_bl_n  <= 16'd1 << col;
-                pre_blc_n <= 16'd1 << col;
-                we        <= 16'd1 << col;
-                d         <= side ? 16'd0 : (16'd1 << col);
-              end
+              // Pull the bit-line opposite the addressed one, so the addressed storage node is driven towards 1
+              MODE_WRITE_STRESS:
+                d <= side ? 16'd0 : (16'd1 << col);
               default: ;
             endcase
+          end
+        S_DATA:
+          if (mode_held == MODE_WRITE_STRESS) begin
+            wlin      <= 16'd1 << row_held;
+            pre_bl_n  <= 16'd1 << col_held;
+            pre_blc_n <= 16'd1 << col_held;
+            we        <= 16'd1 << col_held;
+          end else begin
+            pre_bl_n  <= '1;
+            pre_blc_n <= '1;
+            we        <= '1;
           end
         S_SETUP:
           wlin <= 16'd1 << row_held;
@@ -138,12 +159,17 @@ module array_ctrl (
         S_STRESS:
           if (mode != mode_held)
             wlin <= '0;
+        // Release the data a clock after the precharge is back, so its edge on the 16 um gate at the
+        // top of the driver stack lands on a held bit-line and does not kick it below ground
         S_WORD_OFF: begin
           pre_bl_n  <= '0;
           pre_blc_n <= '0;
           we        <= '0;
-          d         <= '0;
+          if (!writing)
+            d <= '0;
         end
+        S_DATA_OFF:
+          d <= '0;
         default: ;
       endcase
     end

@@ -38,14 +38,17 @@ module bleta_select #(
       sel2       <= '0;
       busy       <= 1'b1;
     end else if (busy) begin
-      if (dead_count == 0) begin
-        busy <= 1'b0;
-        if (en_held) begin
-          sel1 <= 32'd1 << addr_held;
-          sel2 <= 4'd1 << addr_held[4:3];
-        end
-      end else begin
+      if (dead_count != 0) begin
         dead_count <= dead_count - 1'b1;
+      end else if (!en_held) begin
+        busy <= 1'b0;
+      end else if (sel2 == 0) begin
+        // Close the group switch a clock ahead of the line switch, so the line switch never
+        // meets a floating group bus, whose gate-coupled kick would reach the bit-line
+        sel2 <= 4'd1 << addr_held[4:3];
+      end else begin
+        sel1 <= 32'd1 << addr_held;
+        busy <= 1'b0;
       end
     end
   end

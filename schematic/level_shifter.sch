@@ -27,13 +27,13 @@ C {lab_pin.sym} 260 170 0 0 {name=l13 lab=ON}
 C {lab_pin.sym} 220 200 0 0 {name=l14 lab=IN_B}
 C {lab_pin.sym} 260 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 260 200 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=M5 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {minimum width, long: weak latch pfets} 780 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=M5 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {minimum width, L = 4 um: weak latch pfets, so ON rises over about 10 ns and the precharge holds the bit-line against the switch gate kick} 780 -10 0 0 0.25 0.25 {}
 C {lab_pin.sym} 740 30 0 0 {name=l17 lab=ON_B}
 C {lab_pin.sym} 700 0 0 0 {name=l18 lab=ON}
 C {lab_pin.sym} 740 -30 0 0 {name=l19 lab=VDDH}
 C {lab_pin.sym} 740 0 0 0 {name=l20 lab=VDDH}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 200 0 0 {name=M6 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 200 0 0 {name=M6 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 230 0 0 {name=l21 lab=ON}
 C {lab_pin.sym} 700 200 0 0 {name=l22 lab=ON_B}
 C {lab_pin.sym} 740 170 0 0 {name=l23 lab=VDDH}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {force switch, level 1 and level 2} -180 -200 0 0 0.4 0.4 {}
-T {W set by the path resistance budget at ss_cold; L = 1 um for leakage} 60 -80 0 0 0.25 0.25 {}
+T {L = 2 um halves the off current per W/L against 1 um (stretch leakage row); W = 12 um keeps the path near 2.6 kOhm at ss, 85 C and 1.98 V, its slowest case; two fingers as drawn} 60 -80 0 0 0.25 0.25 {}
 T {narrow pfet, well at VDDH: small GIDL, little conductance} 60 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -60 0 0 {name=M1 W=4.5 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -60 0 0 {name=M1 W=12 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=A}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=ON}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=B}

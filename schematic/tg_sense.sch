@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {sense switch} -180 -260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-T {narrow: sense carries no current, so width buys only load and leakage} 60 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {narrow and long: sense carries no current, so width buys only load and leakage; L = 2 um halves its off current} 60 -10 0 0 0.25 0.25 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=A}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ON}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=B}

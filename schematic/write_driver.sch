@@ -11,18 +11,18 @@ C {ipin.sym} -400 -120 0 0 {name=p3 lab=WE}
 C {ipin.sym} -400 -100 0 0 {name=p4 lab=D}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -60 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=D}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=D_N}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {small data inverter, long pfet for off current; its edge into the 16 um gate of M3 took about 0.1 ns in a saved-waveform run at tt} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak data inverter, L = 1 um: the data edge on the 16 um gate of M3 takes a few ns, so the precharge holds the bit-line against its kick} 60 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=D_N}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=D}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=VSS}
-T {small data inverter} 560 -50 0 0 0.2 0.2 {}
+T {weak data inverter} 560 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M3 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=BL}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=D_N}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
 T {enable, as M3; the stack keeps leakage low when off} 60 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l17 lab=BLC}
-C {lab_pin.sym} 480 200 0 0 {name=l18 lab=D}
+C {lab_pin.sym} 480 200 0 0 {name=l18 lab=D_SLOW}
 C {lab_pin.sym} 520 230 0 0 {name=l19 lab=BLC_TAIL}
 C {lab_pin.sym} 520 200 0 0 {name=l20 lab=VSS}
 T {as M3} 560 150 0 0 0.2 0.2 {}
@@ -47,3 +47,14 @@ C {lab_pin.sym} 980 200 0 0 {name=l22 lab=WE}
 C {lab_pin.sym} 1020 230 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 200 0 0 {name=l24 lab=VSS}
 T {as M4} 1060 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M7 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} -20 400 0 0 {name=l26 lab=D_N}
+C {lab_pin.sym} 20 430 0 0 {name=l27 lab=D_SLOW}
+C {lab_pin.sym} 20 400 0 0 {name=l28 lab=VDD}
+T {second weak inverter, so the data edge on the gate of M5 is as slow as on M3} 60 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M8 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 370 0 0 {name=l29 lab=D_SLOW}
+C {lab_pin.sym} 480 400 0 0 {name=l30 lab=D_N}
+C {lab_pin.sym} 520 430 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 520 400 0 0 {name=l32 lab=VSS}

@@ -15,7 +15,13 @@ SHIFTERS_PER_GROUP = 9
 VDDH_RAMP = (0, 10)
 VDD_RAMP = (20, 30)
 VDD_OK = 40
-STOP = 640
+STOP = 830
+
+# Solver settings: the largest time step must not exceed the logic's time precision (100 ns),
+# because the co-simulated logic cannot step back when ngspice rejects a step
+MAX_STEP = "100n"
+FAST_CLOCK_MHZ = 5
+SLOW_CLOCK_MHZ = 1
 
 # Read current that marks a cell holding 0 on the selected side, in uA
 READ_THRESHOLD_UA = 10
@@ -61,6 +67,10 @@ def deck():
         "",
         "* KLU factors this circuit of about 3500 transistors faster than the default solver",
         ".option klu",
+        "* Bypass unchanged devices and take a relative tolerance of 3e-3: the run holds no figure",
+        "* finer than a millivolt, and halving the largest time step moved none of them (the design",
+        "* failure notes, \"Co-simulated logic ahead of the analog time\").",
+        ".option bypass=1 reltol=3e-3",
         "",
         "* supplies, VDDH first",
         "* The rails are not named vdd or vddh: on an instance of about 100 ports ngspice turns a node",
@@ -116,11 +126,13 @@ def deck():
     for name in viewed():
         out.append(f"Rview_{name} v{name} 0 1meg")
 
-    out += ["", "* clock: 10 MHz, slowed to 1 MHz from the make of a path to its break, so that the local-sense,",
-            "* settle and break phases of the logic (5, 4 and about 5 clocks) each span about one time",
-            "* constant of the SMU loop (about 4.5 us) or more",
+    fast, slow = f"{FAST_CLOCK_MHZ}Meg", f"{SLOW_CLOCK_MHZ}Meg"
+    out += ["", f"* clock: {FAST_CLOCK_MHZ} MHz, slowed to {SLOW_CLOCK_MHZ} MHz from the make of a path to its break, so that",
+            "* the local-sense, settle and break phases of the logic (5, 4 and about 5 clocks) each span",
+            "* about one time constant of the SMU loop (about 4.5 us) or more. The logic images are built",
+            "* with a 100 ns time precision (logic.mk), and every clock edge falls on that grid.",
             "Aclock vrun clk clock_source",
-            ".model clock_source d_osc cntl_array=[0 0.6 1.2 1.8] freq_array=[1Meg 1Meg 10Meg 10Meg]",
+            f".model clock_source d_osc cntl_array=[0 0.6 1.2 1.8] freq_array=[{slow} {slow} {fast} {fast}]",
             "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-10 fall_delay=1e-10",
             ]
 
@@ -141,7 +153,9 @@ def deck():
              + [f"v({line})" for line in bus("bl", COLUMNS) + bus("blc", COLUMNS)] + shifter_nodes())
     out += ["", ".control", "set num_threads=1"]
     out += wrap("save", saved)
-    out += [f"tran 20n {STOP}u", "",
+    out += ["* restore the time-step tolerance that ngspice drops to 1 when XSPICE devices are present",
+            "set xtrtol=7",
+            f"tran 20n {STOP}u 0 {MAX_STEP}", "",
             "let half = v(half)[0]",
             "let half_gate = v(half_gate)[0]",
             "let top_level = v(top_level)[0]", ""]

@@ -33,33 +33,4 @@ Xf8a force_group FORCE_BUS on8 on_b8 VDDH VSS tg_force
 Xf8b force_group FORCE_BUS on8 on_b8 VDDH VSS tg_force
 Xs8 sense_group SENSE_BUS on8 on_b8 VDDH VSS tg_sense
 
-* wire estimates
-Cforce_group force_group VSS 6f
-Csense_group sense_group VSS 6f
-Cline0 LINE0 VSS 1f
-Cline1 LINE1 VSS 1f
-Cline2 LINE2 VSS 1f
-Cline3 LINE3 VSS 1f
-Cline4 LINE4 VSS 1f
-Cline5 LINE5 VSS 1f
-Cline6 LINE6 VSS 1f
-Cline7 LINE7 VSS 1f
-Con0 on0 VSS 1f
-Con_b0 on_b0 VSS 1f
-Con1 on1 VSS 1f
-Con_b1 on_b1 VSS 1f
-Con2 on2 VSS 1f
-Con_b2 on_b2 VSS 1f
-Con3 on3 VSS 1f
-Con_b3 on_b3 VSS 1f
-Con4 on4 VSS 1f
-Con_b4 on_b4 VSS 1f
-Con5 on5 VSS 1f
-Con_b5 on_b5 VSS 1f
-Con6 on6 VSS 1f
-Con_b6 on_b6 VSS 1f
-Con7 on7 VSS 1f
-Con_b7 on_b7 VSS 1f
-Con8 on8 VSS 1f
-Con_b8 on_b8 VSS 1f
 .ends mux_slice

@@ -6,8 +6,45 @@ from pathlib import Path
 import pytest
 
 from bleta import deck
+from bleta.deck import Selection
 
 ROOT = Path(__file__).resolve().parent.parent
+SOURCE_LINE = re.compile(r"^V(\S+) \S+_src 0 (\{vdd\}|0)$")
+RELAY_LINE = re.compile(r"^R(relay_(?:force|sense)_\S+) \S+ \S+ (\S+)$")
+SWEEP_LINE = re.compile(r"^\* (r\d+c\d+) (bl|blc) (tree|direct)$")
+
+
+def replay(text):
+    """Logic levels and relay values in force at each tran, by running the control script's
+    alter, alterparam and reset lines over the netlist's own values."""
+    ports, netlist, relays = set(deck.top_ports()), {}, {}
+    for line in text.splitlines():
+        if (match := SOURCE_LINE.match(line)) and match.group(1).lower() in ports:
+            netlist[match.group(1).lower()] = match.group(2) != "0"
+        elif match := RELAY_LINE.match(line):
+            relays[f"r{match.group(1)}".lower()] = match.group(2)
+
+    control = text.split("\n.control\n", 1)[1]
+    params = dict(re.findall(r"(\w+)=(\d+)", re.search(r"^\.param side=.*$", text, re.MULTILINE).group(0)))
+    levels, values, sweep, seen = dict(netlist), dict(relays), None, []
+    for line in control.splitlines():
+        words = line.split()
+        if match := SWEEP_LINE.match(line):
+            sweep = match.groups()
+        elif line == "reset":
+            levels, values = dict(netlist), dict(relays)
+        elif line.startswith("alterparam "):
+            name, value = line.split()[1].split("=")
+            params[name] = value
+        elif words[:1] == ["alter"] and words[2] == "dc":
+            assert words[1][1:] in levels, line
+            levels[words[1][1:]] = words[4] == "$&supply"
+        elif words[:1] == ["alter"]:
+            assert words[1] in values, line
+            values[words[1]] = words[3]
+        elif words[:1] == ["tran"]:
+            seen.append((sweep, int(params["side"]), dict(levels), dict(values)))
+    return seen
 
 
 @pytest.mark.parametrize("metric", ["srrv", "wwtv"])
@@ -22,11 +59,55 @@ def test_bench_rules(metric):
     text = deck.deck(metric)
     assert not re.search(r"^\.param\s+(vdd|vddh)\b", text, re.MULTILINE | re.IGNORECASE)
     assert ".option num_threads=1" in text
+    assert f".option {deck.SOLVER_OPTIONS}" in text
     assert ".include $ROOT/spice/bleta_top.spice" in text
     assert ".include $ROOT/benches/lib/smu.spice" in text
     assert text.count("\ntran ") == 16
     assert text.count("wrdata ") == 16
     assert "echo" not in text
+    assert "rusage" not in text
+
+
+@pytest.mark.parametrize("metric", ["srrv", "wwtv"])
+def test_one_reload_for_the_second_cell_state(metric):
+    text = deck.deck(metric)
+    assert text.count("\nreset\n") == 1
+    assert re.findall(r"^alterparam .*$", text, re.MULTILINE) == ["alterparam side=1"]
+    before, after = text.split("\nreset\n")
+    assert before.count("\ntran ") == after.count("\ntran ") == 8
+    assert re.findall(r"^\* r\d+c\d+ (bl|blc) ", before, re.MULTILINE) == ["bl"] * 8
+    assert re.findall(r"^\* r\d+c\d+ (bl|blc) ", after, re.MULTILINE) == ["blc"] * 8
+
+
+def test_sweep_step_and_resolution():
+    text = deck.deck("srrv")
+    assert f"tran {deck.OUTPUT_STEP:g} $&stop 0 {deck.MAX_STEP:g} uic" in text
+    assert f"pwl(0 0 {deck.FIRST_BREAK:g} 0 " in text
+    assert deck.TRIP_STEP == pytest.approx(deck.RAMP_RATE * deck.MAX_STEP)
+    assert deck.TRIP_STEP <= 0.005
+    assert deck.OUTPUT_STEP * deck.RAMP_RATE == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("metric", ["srrv", "wwtv"])
+def test_every_sweep_sees_its_own_levels(metric):
+    text = deck.deck(metric)
+    seen = replay(text)
+    assert len(seen) == 16
+    order = deck.sweep_order(deck.NAMED_CELLS, deck.SIDES, deck.MODES)
+    lines = sorted({(s, c) for _, c in deck.NAMED_CELLS for s in deck.SIDES}, key=lambda sc: deck.line_index(*sc))
+    for selection, (sweep, side, levels, relays) in zip(order, seen):
+        print(f"checking {metric} {sweep}")
+        name = deck.cell_name(selection.row, selection.column)
+        assert sweep == (name, selection.side, selection.mode)
+        assert side == deck.SIDES.index(selection.side)
+        assert levels == deck.logic_levels(metric, selection)
+        closed = sorted(key for key, value in relays.items() if value == deck.RELAY_ON_OHMS)
+        assert all(value in (deck.RELAY_ON_OHMS, deck.RELAY_OFF_OHMS) for value in relays.values())
+        if selection.mode == "direct":
+            assert closed == sorted(deck.relay_names(selection.side, selection.column))
+        else:
+            assert closed == []
+        assert len(relays) == 2 * len(lines)
 
 
 def test_curve_names_cover_every_sweep():
@@ -45,13 +126,30 @@ def test_top_ports_follow_interface():
 
 
 def test_write_stress_levels():
-    levels = dict(deck.logic_levels("wwtv"))
-    assert levels["we7"] == "col==7"
-    assert levels["d7"] == "side==0 && col==7"
-    assert levels["pre_bl_n7"] == "col==7"
-    read = dict(deck.logic_levels("srrv"))
-    assert read["we7"] == "0"
-    assert read["pre_blc_n7"] == "side==1 && col==7"
+    levels = deck.logic_levels("wwtv", Selection(3, 7, "bl", "tree"))
+    high = sorted(port for port, value in levels.items() if value)
+    assert high == ["d7", "pre_bl_n7", "pre_blc_n7", "sel1_7", "sel2_0", "we7", "wlin3"]
+    levels = deck.logic_levels("wwtv", Selection(3, 7, "blc", "direct"))
+    high = sorted(port for port, value in levels.items() if value)
+    assert high == ["pre_bl_n7", "pre_blc_n7", "we7", "wlin3"]
+
+
+def test_read_levels():
+    levels = deck.logic_levels("srrv", Selection(12, 0, "blc", "tree"))
+    high = sorted(port for port, value in levels.items() if value)
+    assert high == ["pre_blc_n0", "sel1_16", "sel2_2", "wlin12"]
+    levels = deck.logic_levels("srrv", Selection(15, 15, "bl", "tree"))
+    high = sorted(port for port, value in levels.items() if value)
+    assert high == ["pre_bl_n15", "sel1_15", "sel2_1", "wlin15"]
+
+
+def test_single_sweep_deck():
+    text = deck.deck("srrv", cells=((3, 7),), sides=("blc",), modes=("tree",))
+    assert text.startswith("* SRRV sweeps through the tree\n")
+    assert text.count("\ntran ") == 1
+    assert "reset" not in text and "Xsmu_direct" not in text
+    assert ".param side=1" in text
+    assert [sweep[:2] for sweep in replay(text)] == [(("r3c7", "blc", "tree"), 1)]
 
 
 @pytest.mark.parametrize("text", ["r16c0", "r3c16", "r03c7", "c7r3", "r3c", "x", "r-1c0", "nokit"])
@@ -63,3 +161,12 @@ def test_bad_cell(text):
 def test_good_cell():
     assert deck.parse_cell("r15c15") == (15, 15)
     assert deck.parse_cell("r0c0") == (0, 0)
+
+
+def test_bad_mode_metric_and_side():
+    with pytest.raises(deck.DeckError, match="mode"):
+        deck.deck("srrv", modes=("nokit",))
+    with pytest.raises(ValueError, match="metric"):
+        deck.deck("nokit")
+    with pytest.raises(ValueError, match="side"):
+        deck.deck("wwtv", sides=("nokit",))

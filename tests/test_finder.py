@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bleta import deck
 from bleta.curves import MissingCurve, read_curve
 from bleta.finder import (
     CurveError, FlatCurve, GarbledCurve, NoFlip, Sweep, Trip, TruncatedCurve, combine, find_trip,
@@ -53,6 +54,21 @@ def test_drop_at_five_millivolt_steps():
     x, y = srrv_curve(trip=0.902, step=0.005)
     result = find_trip(x, y, Sweep.planned("srrv", 1.8), "bl")
     assert result.supply == pytest.approx(0.900, abs=0.003)
+
+
+@pytest.mark.parametrize("metric", ["srrv", "wwtv"])
+def test_drop_across_one_time_step(metric):
+    # Linearized output spreads a flip over the supply step of one maximum time step
+    vdd, trip = 1.8, 1.1234
+    sweep = Sweep.planned(metric, vdd, max_step=deck.TRIP_STEP)
+    x = np.round(np.arange(sweep.start, sweep.end + sweep.direction * STEP / 2, sweep.direction * STEP), 9)
+    before = 50e-6 if metric == "srrv" else 30e-6
+    progress = np.clip((x - trip) * sweep.direction / deck.TRIP_STEP, 0, 1)
+    y = before * (1 - 0.95 * progress) + 1e-9 * x
+    result = find_trip(x, y, sweep, "bl")
+    assert isinstance(result, Trip)
+    assert abs(result.supply - trip) <= deck.TRIP_STEP
+    assert result.margin_mv == pytest.approx((vdd - trip) * 1e3, abs=deck.TRIP_STEP * 1e3)
 
 
 def test_rise_is_not_a_drop():

@@ -75,6 +75,21 @@ def test_diff_compares_each_side(tmp_path):
     assert report.diff_mv == pytest.approx(6.0, abs=1.0)
 
 
+@pytest.mark.parametrize("worst, other", [((0, 0), (15, 15)), ((15, 15), (0, 0))])
+def test_worst_cell_sets_diff_and_minimum(tmp_path, worst, other):
+    # The worst cell differs by 7 mV and flips highest, the other by 3 mV, in either order
+    def trips(row, column, side, mode):
+        base = 0.650 if (row, column) == worst else 0.600
+        if mode == "direct":
+            base += 0.007 if (row, column) == worst else 0.003 if (row, column) == other else 0.0
+        return base if side == "bl" else None
+    write_all(tmp_path, "srrv", trips)
+    report = evaluate(tmp_path, "srrv", VDD)
+    assert report.diff_mv == pytest.approx(7.0, abs=1.0)
+    assert report.minimum_mv == pytest.approx((VDD - 0.657) * 1e3, abs=1.0)
+    assert report.failures == 0
+
+
 def test_figures_give_each_cell(tmp_path):
     def trips(row, column, side, mode):
         if (row, column) == (3, 7) and side == "bl":

@@ -3,11 +3,13 @@
 `timescale 1ns/1ns
 
 module bench_sequencer #(
+  parameter bit READ_BACK     = 1'b1,
   parameter int LINE_COUNT    = 32,
   parameter int RESET_CYCLES  = 4,
   parameter int LOCAL_CYCLES  = 5,
   parameter int SETTLE_CYCLES = 4,
   parameter int SAMPLE_CYCLES = 1,
+  parameter int RETURN_CYCLES = 5,
   parameter int DEAD_CYCLES   = 4
 ) (
   input  logic        clk,
@@ -32,17 +34,21 @@ module bench_sequencer #(
 
   `include "array_modes.svh"
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     ST_RESET,
     ST_WRITE_ISSUE,
     ST_WRITE_WAIT,
     ST_READ_ISSUE,
     ST_READ_WAIT,
     ST_PROBE_ISSUE,
+    ST_PROBE_MAKE,
+    ST_PROBE_MADE,
     ST_PROBE_WAIT,
     ST_LOCAL,
     ST_SETTLE,
     ST_SAMPLE,
+    ST_RETURN,
+    ST_PROBE_RELEASE,
     ST_PROBE_EXIT,
     ST_PROBE_OPEN,
     ST_FINISH,
@@ -96,7 +102,7 @@ module bench_sequencer #(
 
   // Reject counts the step logic cannot hold
   if (LINE_COUNT < 0 || LINE_COUNT > 32 || RESET_CYCLES < 1 || LOCAL_CYCLES < 1 || SETTLE_CYCLES < 1
-      || SAMPLE_CYCLES < 1)
+      || SAMPLE_CYCLES < 1 || RETURN_CYCLES < 1)
   begin : g_bad_counts
     $error("bench_sequencer: LINE_COUNT must be 0 to 32 and every cycle count at least 1");
   end
@@ -182,7 +188,10 @@ module bench_sequencer #(
             mode <= MODE_IDLE;
             if (row_index == 5'd15) begin
               row_index <= '0;
-              step      <= ST_READ_ISSUE;
+              if (READ_BACK)
+                step <= ST_READ_ISSUE;
+              else
+                step <= (LINE_COUNT > 0) ? ST_PROBE_ISSUE : ST_FINISH;
             end else begin
               row_index <= row_index + 1'b1;
               step      <= ST_WRITE_ISSUE;
@@ -213,17 +222,29 @@ module bench_sequencer #(
             end
           end
 
-        // Stress one cell and select its bit-line
+        // Select the bit-line while its precharge still holds it. The switch gates kick a floating
+        // line by up to a few hundred mV at the make, so the stress starts only once the path is made.
         ST_PROBE_ISSUE: begin
-          start  <= 1'b1;
-          mode   <= MODE_READ_STRESS;
-          row    <= probe_row(line_index[4:0]);
-          col    <= line_index[3:0];
-          side   <= line_index[4];
           en     <= 1'b1;
           addr   <= line_index[4:0];
-          step   <= ST_PROBE_WAIT;
+          step   <= ST_PROBE_MAKE;
         end
+
+        // The select raises busy one clock after the request
+        ST_PROBE_MAKE:
+          if (busy)
+            step <= ST_PROBE_MADE;
+
+        // Stress the cell on the path just made
+        ST_PROBE_MADE:
+          if (!busy) begin
+            start <= 1'b1;
+            mode  <= MODE_READ_STRESS;
+            row   <= probe_row(line_index[4:0]);
+            col   <= line_index[3:0];
+            side  <= line_index[4];
+            step  <= ST_PROBE_WAIT;
+          end
 
         // Slow the clock once the path is made
         ST_PROBE_WAIT:
@@ -254,20 +275,37 @@ module bench_sequencer #(
             cycle_count <= cycle_count + 1'b1;
           end
 
-        // Open the select as the word line falls, so the precharge never fights the SMU. The clock
-        // stays slow while the select breaks, so that the SMU, back in local sense, brings FORCE to
-        // its set point before the next path is made.
+        // Return to local sense after the sample and let FORCE come back to its set point. In remote
+        // sense FORCE sits above the bit-line by the read current times the path resistance, and the
+        // line would follow it above VDD once the word line falls.
         ST_SAMPLE:
           if (cycle_count == 16'(SAMPLE_CYCLES - 1)) begin
             cycle_count <= '0;
             sample      <= 1'b0;
             expect_zero <= 1'b0;
             remote      <= 1'b0;
-            en          <= 1'b0;
-            mode        <= MODE_IDLE;
-            step        <= ST_PROBE_EXIT;
+            step        <= ST_RETURN;
           end else begin
             cycle_count <= cycle_count + 1'b1;
+          end
+
+        ST_RETURN:
+          if (cycle_count == 16'(RETURN_CYCLES - 1)) begin
+            cycle_count <= '0;
+            mode        <= MODE_IDLE;
+            step        <= ST_PROBE_RELEASE;
+          end else begin
+            cycle_count <= cycle_count + 1'b1;
+          end
+
+        // Break the path only once the word line is off and the precharge holds the bit-line again.
+        // The falling switch gates pull a floating line down by up to about 1 V, which can flip a cell
+        // whose word line is still on. The break runs on the fast clock, because FORCE has settled.
+        ST_PROBE_RELEASE:
+          if (ready) begin
+            en   <= 1'b0;
+            run  <= 1'b1;
+            step <= ST_PROBE_EXIT;
           end
 
         // The select raises busy one clock after en falls
@@ -277,7 +315,6 @@ module bench_sequencer #(
 
         ST_PROBE_OPEN:
           if (!busy && ready) begin
-            run <= 1'b1;
             if (line_index == 6'(LINE_COUNT - 1)) begin
               line_index <= '0;
               step       <= ST_FINISH;

@@ -22,7 +22,9 @@ module idle_seq #(
   logic [130:0] out_bits;
   logic [15:0]  sa_bits;
 
+  // Write the pattern only: the idle figure needs the cells set, and the read-back is the function bench's
   bench_sequencer #(
+    .READ_BACK     (1'b0),
     .LINE_COUNT    (0),
     .RESET_CYCLES  (RESET_CYCLES),
     .LOCAL_CYCLES  (LOCAL_CYCLES),

@@ -43,8 +43,18 @@ module select_monitor #(
       failures++;
     end
 
-    if ((sel1 != 0 || sel2 != 0) && ($countones(sel1) != 1 || $countones(sel2) != 1)) begin
+    if (sel1 != 0 && ($countones(sel1) != 1 || $countones(sel2) != 1)) begin
       $display("FAIL %s: half-made path at %0t ns: sel1=%h sel2=%b", NAME, $time, sel1, sel2);
+      failures++;
+    end
+
+    if (sel1 == 0 && sel2 != 0 && !busy) begin
+      $display("FAIL %s: group select %b left on without a line at %0t ns", NAME, sel2, $time);
+      failures++;
+    end
+
+    if (last_sel1 == 0 && sel1 != 0 && last_sel2 != sel2) begin
+      $display("FAIL %s: line select made without its group a clock ahead at %0t ns", NAME, $time);
       failures++;
     end
 
@@ -58,8 +68,8 @@ module select_monitor #(
       failures++;
     end
 
-    if (busy && (sel1 != 0 || sel2 != 0)) begin
-      $display("FAIL %s: select on while busy at %0t ns", NAME, $time);
+    if (busy && sel1 != 0) begin
+      $display("FAIL %s: line select on while busy at %0t ns", NAME, $time);
       failures++;
     end
 
@@ -71,9 +81,10 @@ module select_monitor #(
       end
     end
 
-    // Measure each busy window
+    // Measure each dead time, the busy clocks with every switch open
     if (busy) begin
-      busy_cycles++;
+      if (sel2 == 0)
+        busy_cycles++;
     end else if (last_busy) begin
       if (busy_cycles < DEAD_CYCLES || (EXACT && busy_cycles != DEAD_CYCLES)) begin
         $display("FAIL %s: dead time of %0d clocks at %0t ns, expected %s%0d", NAME, busy_cycles, $time,
@@ -114,6 +125,9 @@ module array_model #(
 );
 
   logic [15:0] cells [16];
+  logic [15:0] last_we;
+  logic [15:0] last_d;
+  logic [31:0] last_sel1;
   logic        last_sample;
   int          row;
   int          line;
@@ -123,6 +137,9 @@ module array_model #(
     samples     = 0;
     lines_seen  = '0;
     last_sample = 1'b0;
+    last_we     = '0;
+    last_d      = '0;
+    last_sel1   = '0;
     sa_out      = '0;
     for (int r = 0; r < 16; r++)
       cells[r] = 16'hxxxx;
@@ -140,6 +157,35 @@ module array_model #(
       $display("FAIL %s: write driver against precharge at %0t ns", NAME, $time);
       failures++;
     end
+
+    // A stressed bit-line leaves its precharge only while its path is made
+    if (wlin != 0 && we == 0 && $countones(pre_bl_n) + $countones(pre_blc_n) == 1
+        && sel1 != (pre_bl_n != 0 ? 32'(pre_bl_n) : 32'(pre_blc_n) << 16)) begin
+      $display("FAIL %s: bit-line released for a stress without its path at %0t ns", NAME, $time);
+      failures++;
+    end
+
+    // A path breaks only on a line that its precharge holds, with every word line off
+    if (last_sel1 != 0 && sel1 == 0
+        && (wlin != 0 || ({pre_blc_n, pre_bl_n} & last_sel1) != 0)) begin
+      $display("FAIL %s: path broken on a released bit-line at %0t ns", NAME, $time);
+      failures++;
+    end
+    last_sel1 = sel1;
+
+    // Data may change only on a column whose precharge holds both bit-lines
+    if (((d ^ last_d) & (pre_bl_n | pre_blc_n)) != 0) begin
+      $display("FAIL %s: write data changed on a released column at %0t ns", NAME, $time);
+      failures++;
+    end
+
+    // Data must be set a clock before its write enable rises
+    if ((we & ~last_we & (d ^ last_d)) != 0) begin
+      $display("FAIL %s: write data and enable change in the same clock at %0t ns", NAME, $time);
+      failures++;
+    end
+    last_we = we;
+    last_d  = d;
 
     // Write enabled columns
     if (wlin != 0) begin
@@ -226,6 +272,7 @@ module tb_logic;
   logic        last_en;
   logic [4:0]  last_addr;
   logic [31:0] prior_sel1;
+  logic [3:0]  prior_sel2;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -242,9 +289,14 @@ module tb_logic;
   end
 
   always @(negedge clk) if (unit_active) begin
+    if (prior_sel2 == 0 && sel2 != 0 && since_change != DEAD_CYCLES) begin
+      $display("FAIL bleta_select: group made %0d clocks after the request, expected %0d", since_change, DEAD_CYCLES);
+      failures++;
+    end
     if (prior_sel1 == 0 && sel1 != 0) begin
-      if (since_change != DEAD_CYCLES) begin
-        $display("FAIL bleta_select: path made %0d clocks after the request, expected %0d", since_change, DEAD_CYCLES);
+      if (since_change != DEAD_CYCLES + 1) begin
+        $display("FAIL bleta_select: path made %0d clocks after the request, expected %0d", since_change,
+                 DEAD_CYCLES + 1);
         failures++;
       end
       if (!last_en || sel1 != (32'd1 << last_addr) || sel2 != (4'd1 << last_addr[4:3])) begin
@@ -252,7 +304,7 @@ module tb_logic;
         failures++;
       end
     end
-    if (busy != (since_change < DEAD_CYCLES)) begin
+    if (busy != (since_change < (last_en ? DEAD_CYCLES + 1 : DEAD_CYCLES))) begin
       $display("FAIL bleta_select: busy=%b %0d clocks after a change at %0t ns", busy, since_change, $time);
       failures++;
     end
@@ -261,6 +313,7 @@ module tb_logic;
       unknown_outputs++;
     end
     prior_sel1 = sel1;
+    prior_sel2 = sel2;
   end
 
   // Functional sequencers
@@ -452,7 +505,7 @@ module tb_logic;
   task automatic ctrl_leave;
     @(negedge clk);
     ctrl_mode = 3'd0;
-    repeat (3) @(negedge clk);
+    repeat (4) @(negedge clk);
     check(ctrl_ready && ctrl_wlin == 0 && ctrl_pre_bl_n == 0 && ctrl_pre_blc_n == 0 && ctrl_we == 0,
           "array_ctrl: stress exit did not return to idle levels");
   endtask
@@ -466,6 +519,7 @@ module tb_logic;
     en              = 1'b0;
     addr            = '0;
     prior_sel1      = '0;
+    prior_sel2      = '0;
     lfsr            = 16'hace1;
     vdd_ok          = 1'b0;
     ctrl_start      = 1'b0;

@@ -1,0 +1,187 @@
+Time step of the SRRV and WWTV sweeps
+=====================================
+
+The srrv and wwtv benches do not sweep their supply in DC. Each of the 16 sweeps of a run is a
+transient: the circuit starts from initial conditions, settles during a hold, and the swept supply
+(VDDC for SRRV, VWL for WWTV) then ramps at a fixed rate while the finder looks for the drop in
+force current. The cell state that a trip point rests on is carried from step to step by the
+solver, so a trip point is only as good as the time-step control that carries it. This note gives
+the settings of that transient, the fault that led to them and the runs behind them. The settings
+are constants at the top of ``bleta/deck.py``. After you change one, write both benches again with
+``python3 -m bleta bench --metric srrv --out benches/srrv.sp`` and the same command for wwtv, and
+repeat the halving check below on two mismatch samples and one corner.
+
+Settings
+--------
+
+===============================  ============================================================
+Setting                          Value
+===============================  ============================================================
+Ramp rate                        2000 V/s
+Maximum time step                2 us, which is 4 mV of supply and the resolution of a trip
+Output step (``linearize``)      0.5 us, which is 1 mV of supply
+Hold before the ramp             100 us
+Integration                      Gear
+Charge tolerance (``chgtol``)    1e-16 C
+Device bypass                    off, the ngspice default
+First time step                  below 1 ps, set by a corner of the VWL source at 10 ps
+VWL in the SRRV hold             0 V up to 10 us, then a rise to VDD in 1 us
+Initial conditions               every cell, every bit-line at VDD, VDDC, VWL, and both SMUs
+                                 with their cables at VDD
+Reloads                          one ``reset`` per run
+===============================  ============================================================
+
+Logic levels and bench relays are set between sweeps with ``alter`` on their sources and
+resistors. ``.ic`` values cannot be altered, so only a new cell state needs a reload. The eight
+sweeps with '0' on BL run first, and the eight with '0' on BLC follow the one ``reset``. A sweep
+reached with ``alter`` gave the same curve, to the last printed digit, as the same sweep after its
+own ``alterparam`` and ``reset`` (four sweeps at tt nominal with the settings of commit 267df75,
+and the start of one sweep of sample 1 after one and after three reloads with these settings).
+
+The failing case
+----------------
+
+The run ``signoff sim signoff/bleta.toml srrv --corner tt`` of commit 267df75 (200 V/s, 20 us
+maximum step, trapezoidal rule, default tolerances, a reload before every sweep) gave diff_mv of
+1004, 903, about 760, 2 and 1000 mV for samples 1 to 5. In sample 1, cell r0c0 flipped at
+VDDC = 1.1655 V through the tree and at 0.1615 V by direct probing. A hand copy of that run's
+deck, with the nodes of row 0 saved, shows neighbour r0c6 flipping at 1.166 V, which it did in
+every setting tried on that circuit, and r0c0 leaving its state within the same few steps although nothing drives
+it there. With the trapezoidal rule seven cells of row 0 moved at that point. With the Gear rule
+r0c0 stopped at its metastable point (q 0.75 V, qb 0.86 V) and stayed there for 200 us of ramp.
+
+Cause
+-----
+
+With steps of microseconds, far longer than the nanosecond time constants of a cell, each step is
+in effect a DC solution, and Newton's method can settle on any equilibrium of a latch near its
+starting guess, the other state and the metastable point included. Every jump seen came within
+one step of another cell's flip in the same row, and the saved nodes fit a rejected step being
+repeated from the solution of the rejected attempt instead of from the last accepted point.
+
+The time-step control does not watch the cells. A cell node holds 1 to 3 fC, and ngspice's
+default charge tolerance is 10 fC, so the truncation-error test accepts a step in which a cell
+changes state. With ``chgtol=1e-16`` the test follows every cell, and a flip anywhere in the array
+becomes a resolved transient.
+
+The start from initial conditions (``uic``) is a second source of the same fault. ngspice starts
+every node without an initial condition at 0 V and takes a first step of a hundredth of the output
+step. Measured cells were found flipped or at their metastable point at the end of the hold when
+VDDC had no initial condition, when the write driver pulled a bit-line from its initial VDD to
+0 V within a first step of a few nanoseconds, and when the word-line rose while the step control
+could not yet see the cells. The corner at 10 ps on VWL brings the first step below 1 ps, so the
+start is resolved like any other transient. Device bypass, tried to save time, left a quiet
+measured cell at its metastable point as its word-line rose (sample 1, r0c0 BL tree), and the
+same sweep without bypass started clean. The finder's check that the cell starts with '0' on the
+measured side catches any start that still goes wrong, and the bench then fails.
+
+Settings tried
+--------------
+
+A hand deck is a copy of the named run's deck with its control block changed, run with that run's
+own ``.spiceinit`` so that the parse and the mismatch draw are signoff's. The first five lines ran
+on the schematic switches. The drawn multiplexer slice replaced them during this work, and because
+the kit draws mismatch in netlist order, the samples of the later lines are other cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Run
+     - Result
+   * - Trapezoidal, 200 V/s, 20 us (commit 267df75)
+     - ``signoff sim ... srrv --corner tt``
+     - early tree flips in samples 1, 2, 3 and 5
+   * - Gear, 200 V/s, 20 us
+     - hand deck, sample 1, r0c0 BL tree
+     - r0c0 at its metastable point from VDDC = 1.166 V
+   * - Gear, 200 V/s, 10 us and 5 us
+     - hand decks, samples 1, 2 and 3, the failing sweeps
+     - as direct probing (0.1615 V, no flip, 0.4055 V)
+   * - Gear, bypass, 1000 V/s, 4 us
+     - ``signoff sim ... srrv --corner tt``
+     - tree flips at 1.1995 V (sample 2, r12c0) and 1.2095 V (sample 4, r0c0)
+   * - Gear, bypass, 2000 V/s, 2 us
+     - ``signoff sim ... srrv --corner tt``
+     - tt nominal diff 509 mV, after a cell left metastable at the start resolved at 0.61 V
+   * - Gear, chgtol, bypass, 2000 V/s, 2 us
+     - ``signoff sim ... srrv --corner tt``
+     - sample 1 starts with r0c0 metastable
+   * - Gear, chgtol, 2000 V/s, 2 us, first step 5 ns
+     - ``signoff sim ... srrv`` and ``... wwtv --corner tt``
+     - sample 5 SRRV (r3c7 BL direct) and sample 2 WWTV (r15c15 BL tree) start flipped
+   * - As above, bit-line held low by the write driver starting at 0 V
+     - ``signoff sim ... wwtv --corner tt``
+     - every sample has a BLC sweep that starts flipped
+   * - The settings above with a 4 us step (8 mV)
+     - hand decks, tt and sample 1, four sweeps
+     - tt nominal trip moves from 0.1005 to 0.1065 V, 19 to 31 % less CPU in three sweeps
+   * - The settings above
+     - ``signoff sim ... srrv`` and ``... wwtv --corner tt`` and at the four other corners
+     - every row met, see below
+
+Halving check
+-------------
+
+The decks of the runs below were run again by hand with a maximum step of 1 us (2 mV of supply)
+in place of 2 us and nothing else changed. Over the 96 sweeps no sweep changed between a trip and
+no flip, and no trip point moved by more than 3 mV, below the 4 mV resolution. The table lists the
+sweeps that moved most in each run and one that did not move.
+
+======  ===========  ======  ====  ======  ==========  ==========  ====
+Metric  Run          Cell    Side  Mode    Trip, 2 us  Trip, 1 us  Move
+======  ===========  ======  ====  ======  ==========  ==========  ====
+SRRV    tt sample 1  r3c7    BLC   direct  0.1325 V    0.1305 V    2 mV
+SRRV    tt sample 1  r15c15  BL    tree    1.1175 V    1.1165 V    1 mV
+SRRV    tt sample 2  r0c0    BLC   tree    1.1395 V    1.1405 V    1 mV
+SRRV    tt sample 2  r15c15  BL    direct  0.1845 V    0.1845 V    0 mV
+SRRV    sf_hot       r0c0    BL    tree    0.1095 V    0.1065 V    3 mV
+SRRV    sf_hot       r15c15  BLC   tree    0.1085 V    0.1055 V    3 mV
+WWTV    tt sample 1  r0c0    BLC   direct  1.0905 V    1.0935 V    3 mV
+WWTV    tt sample 1  r3c7    BLC   tree    1.1065 V    1.1095 V    3 mV
+WWTV    tt sample 2  r12c0   BLC   direct  1.1245 V    1.1275 V    3 mV
+WWTV    tt sample 2  r3c7    BL    direct  1.0985 V    1.0985 V    0 mV
+WWTV    sf_hot       r15c15  BLC   tree    0.9385 V    0.9405 V    2 mV
+WWTV    sf_hot       r0c0    BLC   direct  0.9395 V    0.9395 V    0 mV
+======  ===========  ======  ====  ======  ==========  ==========  ====
+
+Results
+-------
+
+Figures of ``signoff sim signoff/bleta.toml srrv`` and ``wwtv`` with these settings, at tt with
+its five samples and at the other four corners with ``--samples 0``.
+
+===================  ===  ==========  =======  ======  =======  ======
+Row                  tt   samples     ss_cold  ff_hot  fs_cold  sf_hot
+===================  ===  ==========  =======  ======  =======  ======
+srrv diff_mv         1    1 to 5      5        1       1        5
+srrv no_flip_cells   0    0           0        0       0        0
+wwtv diff_mv         2    2 to 3      2        3       1        1
+wwtv blc_mv          2.8  2.9 to 3.0  1.8      4.4     2.3      2.2
+wwtv write_failures  0    0           0        0       0        0
+===================  ===  ==========  =======  ======  =======  ======
+
+CPU time
+--------
+
+Each run below is a whole deck run by hand with ``/usr/bin/time``, on the current circuit and in
+the same hour, so the two columns compare the decks and not the machine's load. The deck of
+commit 267df75 still shows its fault on this circuit: its sample 1 gives an SRRV diff_mv of
+1000 mV (r3c7 BL flips through the tree and not by direct probing).
+
+=======================  ==================  ===========
+Run                      Deck of 267df75     This deck
+=======================  ==================  ===========
+srrv, tt                 239 s               331 s
+srrv, tt sample 1        607 s               752 s
+wwtv, tt                 270 s               359 s
+wwtv, tt sample 1        252 s               326 s
+=======================  ==================  ===========
+
+The five tt runs and the four corner runs of each bench took 4222 s and 1844 s for srrv, and
+2017 s and 1541 s for wwtv (user time of the ``signoff sim`` commands, two runs at a time on a
+loaded machine), 160 CPU minutes for the 20 runs that CI makes. The settings that hold cost 24 to
+38 % more per run than the deck they replace, mostly in the extra steps that follow each cell flip and
+the start. Reloads were not the cost they seemed: one ``reset`` of a mismatch sample took about
+1.5 s here. The two cheaper settings found, a step of 8 mV and device bypass, each moved or
+broke a figure, as listed above.
