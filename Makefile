@@ -65,7 +65,8 @@ check-generated: generated
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist logic
+signoff: netlist logic layout
+	signoff run signoff/slice.toml
 	signoff run signoff/bleta.toml -j $(or $(JOBS),4)
 
 test: netlist logic layout check-generated pytest logic-check signoff

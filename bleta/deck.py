@@ -20,6 +20,8 @@ HOLD = 100e-6
 FIRST_BREAK = 10e-12
 WORD_LINE_START = 10e-6
 WORD_LINE_RISE = 1e-6
+# The SRRV word-line rises through this many source corners, each one a time-step breakpoint
+WORD_LINE_POINTS = 40
 SRRV_END = 0.0
 SOLVER_OPTIONS = "method=gear chgtol=1e-16"
 
@@ -211,6 +213,21 @@ def alter_lines(levels, current, states, current_states):
     return lines
 
 
+def word_line_rise():
+    """Corners of the SRRV word-line rise, so that no time step spans more than 1/40 of it.
+
+    With one corner at each end, steps of about 0.25 us took the word-line up by 0.45 V at a time,
+    and a measured cell landed in its other state within one step (tt sample 2, r15c15 BLC tree,
+    with the drawn slice), while the direct sweep of the same cell and a 1 us maximum step did not.
+    """
+    points = []
+    for k in range(1, WORD_LINE_POINTS + 1):
+        time = WORD_LINE_START + k * WORD_LINE_RISE / WORD_LINE_POINTS
+        level = "{vdd}" if k == WORD_LINE_POINTS else f"{{vdd*{k / WORD_LINE_POINTS:g}}}"
+        points.append(f"{time:.7g} {level}")
+    return " ".join(points)
+
+
 def sweep_block(metric, selection, alters):
     monitor = "imon" if selection.mode == "tree" else "imon_direct"
     swept = "v(vddc)" if metric == "srrv" else "v(vwl)"
@@ -265,8 +282,7 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
     if metric == "srrv":
         title = "* SRRV sweeps through the tree and by direct probing"
         vddc = f"pwl(0 {{vdd}} {HOLD:g} {{vdd}} {ramp} {SRRV_END:g})"
-        rise = WORD_LINE_START + WORD_LINE_RISE
-        vwl = f"pwl(0 0 {FIRST_BREAK:g} 0 {WORD_LINE_START:g} 0 {rise:g} {{vdd}})"
+        vwl = f"pwl(0 0 {FIRST_BREAK:g} 0 {WORD_LINE_START:g} 0 {word_line_rise()})"
     else:
         title = "* WWTV sweeps through the tree and by direct probing"
         vddc = "{vdd}"
@@ -304,7 +320,9 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
         "* VWL starts at 0 V, so no word-line opens while the logic settles from its 0 V start, and",
         "* the SRRV word-line rises at 10 us. The corner at 10 ps holds the first time step below",
         "* 1 ps, so the start from the initial conditions is a resolved transient. A first step of",
-        "* a few ns left cells flipped or at their metastable point.",
+        "* a few ns left cells flipped or at their metastable point. The SRRV word-line rises in 1 us",
+        "* through 40 corners, so that each step takes it up by 45 mV at most: with 0.45 V steps a",
+        "* measured cell could land in its other state within one step.",
         f"Vvddc vddc 0 {vddc}",
         f"Vvwl vwl 0 {vwl}",
         "",

@@ -162,8 +162,11 @@ README's results table unless a row names another run.
      - blocks CI on small machines
      - func: 100 ns Verilog precision in the bench images, a 5 MHz bench clock and a 100 ns
        maximum step; idle: write only, a 5 MHz clock; srrv and wwtv: one reload per run. The CI
-       script prints its own CPU total.
-     - the CPU total printed by ``.ci/run``; CPU per bench in the README
+       script prints its own CPU total. Not met: the sign-off run of commit a70a337 took 258
+       CPU-minutes, most of it in the SRRV mismatch samples (see the note on the time step of the
+       sweeps); the item is on the pending list.
+     - the CPU total printed by ``.ci/run``; CPU per bench in the README; pending item
+       ``ci_cpu_budget``
    * - L6
      - ``func_bl_range`` was unmet: 1.96 V at the make of a path and 1.98 V at the start of a
        write.

@@ -80,9 +80,27 @@ the message but took the func run at tt to 1047 s. A narrow clock pulse broke th
 Gear integration still gave 39 reversals. The arrangement kept compiles the logic images of the
 func and idle benches with a time precision of 100 ns (``logic.mk``), runs the bench clock at
 5 MHz and 1 MHz so that every edge falls on that grid, and caps the time step at 100 ns, so that a
-rejected step never reaches back more than one tick. The signoff sim func runs of this stop print
+rejected step never reaches back more than one tick. The func runs of the README's results print
 no time reversal at any corner. Halving the maximum step to 50 ns at tt moved no figure of the run
-(FORCE excursion 54.059 against 54.064 mV, every count unchanged) and took 695 s against 487 s.
+(FORCE excursion 54.059 against 54.064 mV, every count unchanged) and took 695 s against 487 s. At
+sf_hot, on the final bench sequence, the halved step gave the same counts, a FORCE excursion of
+48.658 against 48.653 mV, and a highest bit-line of 1.6599 V at both steps (lowest -0.040 against
+-0.042 V); it took 636 s against 509 s.
+
+First path at sf_hot under a halved step
+----------------------------------------
+
+The first halving check at sf_hot, on commit a70a337, failed the project row ``func_bl_range``:
+BL0 reached 1.7235 V at a 50 ns step against 1.7089 V at 100 ns, over VDD plus 0.1 V (1.72 V), at
+the first read through the multiplexer only. A run of the first 135 us with the pads saved showed
+the cause. The sense lead starts from 0 V and charges through the sense tree, whose 1 by 2 um nfets
+and the 100 pF cable give a time constant of about 3.5 us at sf_hot. After the five slow clocks of
+local sense it had reached 1.26 V while the bit-line sat at 1.5 V, and in remote sense the SMU
+drove FORCE up until the lagging sense lead caught up, carrying the bit-line about 0.1 V over its
+set point. The peak was not resolved at a 100 ns step, so the 100 ns run passed on an
+under-resolved figure. The bench now holds local sense for 20 slow clocks at the first path and
+five at the others; the highest bit-line at sf_hot is then 1.660 V at both steps. The sense lead
+then charges to the line, 1.51 V with the read current in local sense, before the switch.
 
 Function run over the CI time limit
 -----------------------------------

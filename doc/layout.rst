@@ -58,35 +58,38 @@ whenever a schematic is resized, because LVS compares sizes within 1 %. Then run
     signoff run signoff/slice.toml
 
 ``make layout`` writes ``build/layout/mux_slice.gds`` and the LVS schematic
-``build/netlist/mux_slice.spice``, which is ``spice/mux_slice.spice`` without its
-wire-estimate capacitors, followed by the ``tg_force``, ``tg_sense`` and ``level_shifter``
-netlists. ``make layout-png`` redraws the picture above.
+``build/netlist/mux_slice.spice``, which is ``spice/mux_slice.spice`` followed by the
+``tg_force``, ``tg_sense`` and ``level_shifter`` netlists. The slice's schematic carries no wire
+estimates: every whole-circuit bench takes the slice's wiring from its extraction. ``make layout-png`` redraws the picture above.
 
 The configuration extracts resistance as well as capacitance, because contacts and local
 interconnect are part of the force path. Its one row is the force-path resistance from
 LINE0 to FORCE_BUS at ss_cold, from ``benches/slice_rpath.sp``. The planted fault
 ``tests/faults/slice_level2_force_missing.patch`` draws one level-2 force gate instead of
-two, and LVS reports it.
+two, and ``tests/faults/tg_force_pfet_gate.patch`` ties a force switch pfet's gate to ON in the
+switch schematic; LVS reports both.
 
 Results
 -------
 
-The first line holds the sizes in the schematics at the time of writing. The second is a
-trial of the same script and configuration with the switch sizes expected next (force nfet
-10.5 by 2 um, sense nfet 1 by 2 um), against a schematic netlist edited to match, run in
-a scratch folder.
+The first line is the slice at the sizes of the first cut. The second was a trial of the same
+script and configuration at 10.5 by 2 um, against a schematic netlist edited to match, run in a
+scratch folder. The third is the slice as built now (force nfet 12 by 2 um in two fingers, sense
+nfet 1 by 2 um, shifter latch pfets 0.42 by 4 um), from ``signoff run signoff/slice.toml`` on commit
+a70a337, which ended SIGNOFF PASS with both planted faults caught by LVS.
 
 ======================  ===========  ==========  ======  ======================  ==========
 Sizes                   Pitch        Area        DRC     LVS                     R (kOhm)
 ======================  ===========  ==========  ======  ======================  ==========
 force nfet 4.5 by 1     8.46 um      2405 um2    clean   92 devices, 22 ports    2.51
 force nfet 10.5 by 2    10.75 um     3405 um2    clean   92 devices, 22 ports    2.09
+force nfet 12 by 2      12.46 um     3936 um2    clean   92 devices, 22 ports    1.82
 ======================  ===========  ==========  ======  ======================  ==========
 
 The path resistance is the row's figure at ss_cold (limit 3 kOhm). Extracted with
-capacitance only, the same layouts give 2.37 and 2.03 kOhm, so contacts and local
-interconnect add about 140 and 60 Ohm. The wiring capacitance is 308 and 383 fF for the
-whole slice. In the run of the first line, LVS also caught the planted fault.
+capacitance only, the first two layouts give 2.37 and 2.03 kOhm, so contacts and local
+interconnect add about 140 and 60 Ohm. The wiring capacitance of the whole slice is 308, 383
+and 426 fF. The slice now measures 118.6 by 33.1 um; the level-2 column is 17.3 um wide.
 
 Design failure notes
 --------------------

@@ -25,7 +25,8 @@ Integration                      Gear
 Charge tolerance (``chgtol``)    1e-16 C
 Device bypass                    off, the ngspice default
 First time step                  below 1 ps, set by a corner of the VWL source at 10 ps
-VWL in the SRRV hold             0 V up to 10 us, then a rise to VDD in 1 us
+VWL in the SRRV hold             0 V up to 10 us, then a rise to VDD in 1 us through 40
+                                 corners, 45 mV apart
 Initial conditions               every cell, every bit-line at VDD, VDDC, VWL, and both SMUs
                                  with their cables at VDD
 Reloads                          one ``reset`` per run
@@ -74,6 +75,23 @@ start is resolved like any other transient. Device bypass, tried to save time, l
 measured cell at its metastable point as its word-line rose (sample 1, r0c0 BL tree), and the
 same sweep without bypass started clean. The finder's check that the cell starts with '0' on the
 measured side catches any start that still goes wrong, and the bench then fails.
+
+A start failure with the drawn slice
+------------------------------------
+
+The first ``signoff run signoff/bleta.toml`` with the drawn slice extracted (commit a70a337) failed
+``srrv_match_mismatch``: in sample 2 the SRRV sweep of r15c15 with '0' on BLC through the tree
+started with the cell flipped, and the finder refused the curve. The mismatch draw follows the
+netlist order, so with the slice's extracted netlist the samples are other cells than in the runs
+below. A hand copy of that run's deck, with the sweep alone and the bit-lines saved, showed the
+flip at the word-line's rise: the word-line rose in 1 us between two source corners, the solver
+took steps of about 0.25 us across it, and within the step that took the word-line from 0.45 to
+0.9 V the cell landed in its other state. The same deck with a 1 us maximum step, and the direct
+sweep of the same cell, read the cell at 78.2 uA and did not flip. The rise now runs through 40
+source corners, each a time-step breakpoint, so that no step takes the word-line up by more than
+45 mV. With that change the hand deck started clean at both a 2 us and a 1 us maximum step, with
+the same read current (78.2 uA) and cell nodes, and it took 43 s against the 50 s of the failing
+deck, since the flipped cell had cost the solver more than the 138 extra time points.
 
 Settings tried
 --------------
@@ -149,7 +167,9 @@ Results
 -------
 
 Figures of ``signoff sim signoff/bleta.toml srrv`` and ``wwtv`` with these settings, at tt with
-its five samples and at the other four corners with ``--samples 0``.
+its five samples and at the other four corners with ``--samples 0``, on the circuit before the
+drawn slice and before the word-line rise through 40 corners. The README's results table gives the
+figures of the final circuit.
 
 ===================  ===  ==========  =======  ======  =======  ======
 Row                  tt   samples     ss_cold  ff_hot  fs_cold  sf_hot
@@ -185,3 +205,28 @@ loaded machine), 160 CPU minutes for the 20 runs that CI makes. The settings tha
 the start. Reloads were not the cost they seemed: one ``reset`` of a mismatch sample took about
 1.5 s here. The two cheaper settings found, a step of 8 mV and device bypass, each moved or
 broke a figure, as listed above.
+
+Cost of the mismatch samples
+----------------------------
+
+With the drawn slice, an SRRV run of a mismatch sample takes about 15 CPU-minutes against about 6
+for the nominal run (``signoff sim signoff/bleta.toml srrv --corner tt``, 4957 s for the six runs),
+while the WWTV samples cost no more than their nominal run. One sweep of each (r0c0, '0' on BL,
+tree; a hand copy of the runs' decks with ngspice's ``rusage``) shows why: the nominal sweep took
+661 time points and 1816 Newton iterations, the sample 817 points and 5385 iterations. In the
+nominal circuit the 16 cells of the stressed row flip together at VDDC = 0.89 V; in the sample they
+flip one by one between 0.79 and 1.18 V, and every flip is a resolved transient. Variants of the
+sample sweep, each from the same deck:
+
+=========================  ======  ==========  ==========================================
+Variant                    CPU     Iterations  Result
+=========================  ======  ==========  ==========================================
+as run                     57 s    5385        reference
+``chgtol=1e-15``           45 s    3588        five row cells start flipped: refused
+``gmin=1e-11``             40 s    3405        row flips within 1 mV of the reference
+``gmin=1e-10``             54 s    4910        slower again
+``itl4=20`` and ``=50``    61 s    5385        no effect on the iterations
+=========================  ======  ==========  ==========================================
+
+The cost moves with gmin in no steady direction, so no setting was changed on one sweep's
+evidence, and a change would need the halving check again. The run cost stays on the pending list.

@@ -344,6 +344,20 @@ proc shifter {column x_left width} {
     return [list $x_in $x_on $x_on_b $y_drain]
 }
 
+# Drop one source-drain strip of a switch device on a group bus in metal3: an nfet strip from its
+# top end, a pfet strip from its bottom end
+proc drop_on_bus {name index y_bus end} {
+    set x_strip [strip_x $name $index]
+    if {$end eq "top"} {
+        set y_via [expr {[strip_top $name] - 0.16}]
+    } else {
+        set y_via [expr {[strip_bottom $name] + 0.16}]
+    }
+    via1 $x_strip $y_via
+    vwire metal2 $x_strip $y_via $y_bus 0.26
+    via2 $x_strip $y_bus
+}
+
 # Switches of one column: force transmission gates, then one sense gate
 proc switches {column x_left width force_count} {
     global dev pitch half_width height ring_gap edge_gap
@@ -380,17 +394,9 @@ proc switches {column x_left width force_count} {
 
         # Drop the group side on the force group bus
         foreach index {0 2} {
-            set x_strip [strip_x $n $index]
-            set y_via [expr {[strip_top $n] - 0.16}]
-            via1 $x_strip $y_via
-            vwire metal2 $x_strip $y_via $y_force_group 0.26
-            via2 $x_strip $y_force_group
+            drop_on_bus $n $index $y_force_group top
         }
-        set x_strip [strip_x $p 1]
-        set y_via [expr {[strip_bottom $p] + 0.16}]
-        via1 $x_strip $y_via
-        vwire metal2 $x_strip $y_force_group $y_via 0.26
-        via2 $x_strip $y_force_group
+        drop_on_bus $p 1 $y_force_group bottom
         set x [expr {$x + $force_width}]
     }
     set x_force_edge [expr {max([strip_x $n 2], [strip_x $p 1])}]
@@ -413,16 +419,8 @@ proc switches {column x_left width force_count} {
     via1 $x_sense $dev($p,y)
     vwire metal2 $x_sense [expr {[strip_top $n] - 0.16}] $y_line 0.26
 
-    set x_strip [strip_x $n 1]
-    set y_via [expr {[strip_top $n] - 0.16}]
-    via1 $x_strip $y_via
-    vwire metal2 $x_strip $y_via $y_sense_group 0.26
-    via2 $x_strip $y_sense_group
-    set x_strip [strip_x $p 1]
-    set y_via [expr {[strip_bottom $p] + 0.16}]
-    via1 $x_strip $y_via
-    vwire metal2 $x_strip $y_sense_group $y_via 0.26
-    via2 $x_strip $y_sense_group
+    drop_on_bus $n 1 $y_sense_group top
+    drop_on_bus $p 1 $y_sense_group bottom
 
     # Join the gate rows, ON along the nfets and ON_B along the pfets
     set first [lindex $nfets 0]

@@ -15,7 +15,7 @@ SHIFTERS_PER_GROUP = 9
 VDDH_RAMP = (0, 10)
 VDD_RAMP = (20, 30)
 VDD_OK = 40
-STOP = 830
+STOP = 850
 
 # Solver settings: the largest time step must not exceed the logic's time precision (100 ns),
 # because the co-simulated logic cannot step back when ngspice rejects a step

@@ -83,6 +83,18 @@ def test_sweep_step_and_resolution():
     text = deck.deck("srrv")
     assert f"tran {deck.OUTPUT_STEP:g} $&stop 0 {deck.MAX_STEP:g} uic" in text
     assert f"pwl(0 0 {deck.FIRST_BREAK:g} 0 " in text
+
+
+def test_srrv_word_line_rise_is_resolved():
+    text = deck.deck("srrv")
+    source = next(line for line in text.splitlines() if line.startswith("Vvwl "))
+    corners = re.findall(r"([0-9.e+-]+) (\{[^}]*\}|0)", source.split("pwl(", 1)[1])
+    times = [float(time) for time, _ in corners]
+    rise = [t for t in times if t > deck.WORD_LINE_START]
+    assert len(rise) == deck.WORD_LINE_POINTS
+    assert max(rise) == pytest.approx(deck.WORD_LINE_START + deck.WORD_LINE_RISE)
+    assert max(b - a for a, b in zip([deck.WORD_LINE_START] + rise, rise)) <= deck.WORD_LINE_RISE / 39
+    assert corners[-1][1] == "{vdd}"
     assert deck.TRIP_STEP == pytest.approx(deck.RAMP_RATE * deck.MAX_STEP)
     assert deck.TRIP_STEP <= 0.005
     assert deck.OUTPUT_STEP * deck.RAMP_RATE == pytest.approx(0.001)

@@ -7,6 +7,9 @@ module bench_sequencer #(
   parameter int LINE_COUNT    = 32,
   parameter int RESET_CYCLES  = 4,
   parameter int LOCAL_CYCLES  = 5,
+  // The sense lead starts from 0 V at the first path and charges through the sense tree with a
+  // time constant of about 3.5 us at sf_hot, so the first probe holds local sense longer
+  parameter int FIRST_LOCAL_CYCLES = 20,
   parameter int SETTLE_CYCLES = 4,
   parameter int SAMPLE_CYCLES = 1,
   parameter int RETURN_CYCLES = 5,
@@ -101,10 +104,11 @@ module bench_sequencer #(
   assign row_errors = wrong_bits(rdata, pattern_row(row_index[3:0]));
 
   // Reject counts the step logic cannot hold
-  if (LINE_COUNT < 0 || LINE_COUNT > 32 || RESET_CYCLES < 1 || LOCAL_CYCLES < 1 || SETTLE_CYCLES < 1
+  if (LINE_COUNT < 0 || LINE_COUNT > 32 || RESET_CYCLES < 1 || LOCAL_CYCLES < 1
+      || FIRST_LOCAL_CYCLES < LOCAL_CYCLES || SETTLE_CYCLES < 1
       || SAMPLE_CYCLES < 1 || RETURN_CYCLES < 1)
   begin : g_bad_counts
-    $error("bench_sequencer: LINE_COUNT must be 0 to 32 and every cycle count at least 1");
+    $error("bench_sequencer: LINE_COUNT must be 0 to 32, every cycle count at least 1, and FIRST_LOCAL_CYCLES at least LOCAL_CYCLES");
   end
 
   bleta_select #(.DEAD_CYCLES(DEAD_CYCLES)) u_select (
@@ -257,7 +261,7 @@ module bench_sequencer #(
         // Stay in local sense while the sense lead charges to the bit-line through the sense tree,
         // then sense through it
         ST_LOCAL:
-          if (cycle_count == 16'(LOCAL_CYCLES - 1)) begin
+          if (cycle_count == 16'((line_index == '0 ? FIRST_LOCAL_CYCLES : LOCAL_CYCLES) - 1)) begin
             cycle_count <= '0;
             remote      <= 1'b1;
             step        <= ST_SETTLE;

@@ -23,60 +23,109 @@ the fast corner and 85 C.
    bleta_select (SV) -> 36 level shifters -> gate pairs (ON, ON_B) of L1 and L2
 ```
 
-The force and sense trees are two levels of g5v0d10v5 transmission gates at L = 1 um, with the
-nfet carrying the resistance and a 1 um pfet beside it. Level 2 stacks the off paths of the other
-three groups behind an open switch. Each gate pair is driven from 0 V to VDDH by a cross-coupled
-level shifter, and `bleta_select` opens every old path before it makes a new one.
+The force and sense trees are two levels of g5v0d10v5 transmission gates. In each force gate the
+nfet, 12 by 2 um in two fingers, carries the resistance, with a 1 by 1 um pfet beside it; each
+sense gate has a 1 by 2 um nfet and a 1 by 1 um pfet. The 2 um channels keep the off leakage low.
+Level 2 stacks the off paths of the other three groups behind an open switch. Each gate pair is
+driven from 0 V to VDDH by a cross-coupled level shifter, and `bleta_select` opens every old path
+before it makes a new one, closing the group switch one clock before the line switch.
+
+`mux_slice`, both trees and the level shifters of eight bit-lines, is drawn in Magic by
+`layout/mux_slice.tcl` (see the note "Layout of mux_slice" in `doc/`). Every whole-circuit bench and every multiplexer
+bench runs with the slice extracted from that layout, wiring capacitance included.
+
+## Using the IP
+
+- VDDH ramps first, and the select logic stays in reset until VDD is valid; reset turns every
+  level shifter off. With VDD leading VDDH no switch turns on either (row `vdd_first_switches`).
+- Make a path while the array's precharge still holds the bit-line, and start a read or write
+  stress only once the select has finished (`busy` low). The switch gates kick a floating line at
+  the make.
+- End the stress, let the precharge hold the line again, and only then break the path. The falling
+  switch gates pull a floating line down by up to about 1 V, which can flip a cell whose word-line
+  is still on.
+- Hold the SMU in local sense until the path is made and the sense lead has charged, and return to
+  local sense before the stress ends. The sense tree charges a 100 pF sense cable with a time
+  constant of about 3.5 us at sf_hot, so a lead that starts from 0 V (the first path after power-up)
+  needs about 20 us of local sense; switching earlier carries the bit-line about 0.1 V over its set
+  point.
+- The Kelvin loop of the bench SMU keeps 45 degrees of phase margin with up to 150 pF on each
+  cable at every corner (up to 200 pF at tt).
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit 31dd399 (2026-12-23), whose
-`signoff run signoff/bleta.toml` ended SIGNOFF OPEN with every miss on the pending list. That run
-judges leak only at ff_hot, rpath only at ss_cold and lshift only at fs_cold and sf_hot; the other
-corners of those three rows come from `signoff sim signoff/bleta.toml BENCH --corner CORNER` runs
-of the first cut, whose benches and blocks have not changed since. All figures are on the
-schematic. Rows that are not met are listed with their best figure in `signoff/pending`.
+Every figure below comes from a run with `mux_slice` extracted from its layout (wiring
+capacitance) and every other cell on its schematic, except the two lshift rows, whose bench holds
+the level shifter and its switches on their schematics. signoff labels such runs "schematic",
+since the pad clamps, the sense resistor and the SRAM array and periphery have no layout. Runs, all
+on 2026-12-23:
 
-| row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
-|---|---|---|---|---|---|---|
-| function: read errors through the periphery and the multiplexer | 0 | 0 | 0 | 0 | 0 | 0 |
-| off leakage into the selected path (leak) | 2 nA at ff_hot | 0.035 nA | 0.008 nA | 0.63 nA | 0.089 nA | 1.01 nA |
-| bit-line voltage error at 50 uA (verr) | 2 mV | 0.0018 mV | 0.0020 mV | 0.0025 mV | 0.0015 mV | 0.0044 mV |
-| current error, 1 to 100 uA (ierr) | 1 % | 0.010 % | 0.009 % | 0.060 % | 0.008 % | 0.107 % |
-| force-path resistance, 0 to 1.98 V (rpath) | 3 kOhm at ss_cold | 1.90 | 2.33 | 1.93 | 1.45 | 2.98 |
-| SRRV tree against direct (srrv) | 10 mV | 2 | 2 | 1 | 3 | 3 |
-| SRRV tree against direct, five mismatch samples (srrv) | 10 mV at tt | 1004, 4 of 5 outside | | | | |
-| WWTV tree against direct (wwtv) | 10 mV | 2 | 1 | 3 | 0 | 3 |
-| smallest old or new path resistance on a select change (bbm) | 1 MOhm | 6.1 | 11.3 | 1.79 | 14.0 | 1.34 |
-| idle current, all supplies (idle) | 200 nA at tt | 2.1 nA | 0.90 nA | 75.8 nA | 1.11 nA | 64.7 nA |
-| added bit-line load, stretch (cload) | 30 fF | 6.1 | 6.2 | 6.4 | 6.3 | 6.5 |
-| level-shifter pull-down margin (lshift) | 2 at fs_cold | 11.8 | 10.6 | 12.5 | 5.8 | 14.4 |
-| switch turn-off (lshift) | 100 ns at sf_hot | 1.7 ns | 2.1 ns | 1.5 ns | 1.8 ns | 2.0 ns |
-| Kelvin loop phase margin, 100 pF cables (kelvin) | 45 deg | 74.6 | 73.6 | 74.4 | 76.2 | 71.6 |
-| complementary bit-line in write stress (wwtv) | 5 mV | 2.8 | 1.8 | 4.4 | 2.3 | 2.2 |
-| FORCE away from the set point with no path made (func) | 200 mV | 54.1 | 48.7 | 59.5 | 48.7 | 48.7 |
-| bit-lines outside -0.1 V to VDD + 0.1 V (func) | 0 | 24 | 24 | 24 | 24 | 24 |
+- A: `signoff run signoff/bleta.toml` on commit a70a337, which ended SIGNOFF OPEN.
+- B: `signoff sim signoff/bleta.toml BENCH --corner tt,ss_cold,ff_hot,fs_cold,sf_hot` for leak,
+  rpath, lshift, verr, ierr, cload, kelvin and vdd_first on the circuit of this commit, where A
+  judges only one corner.
+- C: the func decks of `signoff sim signoff/bleta.toml func` on this commit (ff_hot and sf_hot
+  from the sim itself, tt, ss_cold and fs_cold run again from its decks by hand after the
+  machine's memory ran out during the sim).
+- D: `signoff sim signoff/bleta.toml srrv` on this commit, at tt with its five samples and at the
+  other four corners.
 
-The last row is not met: the bit-lines leave the range for 2 ns or less at the make of a path and
-at the start of a write (see `signoff/pending` and the design failure notes). SRRV margins (VDD
-minus the flip supply) through the tree are 1698.5 mV at tt, 586.5 mV at ss_cold, 1786.5 mV at
-ff_hot, 598.5 mV at fs_cold and 1512.5 mV at sf_hot, and WWTV margins 695.5, 592.5, 774.5, 525.5
-and 679.5 mV. The largest sense-cable capacitance that keeps 45 degrees of margin is about 400 pF
-at every corner with the bench SMU below.
+The circuit of this commit differs from A's in the bench sequence of func (a longer first local
+sense) and the SRRV word-line rise (40 corners); figures of the other benches are A's or B's.
+
+| row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | run |
+|---|---|---|---|---|---|---|---|
+| function: read errors through the periphery and the multiplexer | 0 | 0 | 0 | 0 | 0 | 0 | C |
+| off leakage into the selected path (leak) | 2 nA at ff_hot | 0.029 nA | 0.0073 nA | 0.432 nA | 0.089 nA | 0.629 nA | B |
+| the same, stretch | 0.5 nA at ff_hot | | | 0.432 nA | | | A |
+| bit-line voltage error at 50 uA (verr) | 2 mV | 0.0032 | 0.0037 | 0.0036 | 0.0025 | 0.0058 | A |
+| current error, 1 to 100 uA (ierr) | 1 % | 0.0093 | 0.0091 | 0.043 | 0.0083 | 0.072 | A |
+| force-path resistance, 0 to 1.98 V (rpath) | 3 kOhm at ss_cold | 1.42 | 1.76 | 1.46 | 1.03 | 2.37 | B |
+| the same at 85 C and VDD 1.98 V, project row | 3 kOhm at ss_cold | 1.84 | 2.58 | 1.46 | 1.54 | 2.37 | B |
+| SRRV tree against direct (srrv) | 10 mV | 2 | 4 | 2 | 1 | 5 | D |
+| SRRV tree against direct, five mismatch samples | 10 mV at tt | 1 to 3 | | | | | D |
+| WWTV tree against direct (wwtv) | 10 mV | 1 | 1 | 3 | 0 | 3 | A |
+| WWTV tree against direct, five mismatch samples | 10 mV at tt | 1 to 3 | | | | | A |
+| smallest conducted resistance between old and new path (bbm) | 1 MOhm | 5.19 | 5.69 | 5.60 | 3.90 | 7.71 | A |
+| idle current, all supplies (idle) | 200 nA at tt | 1.96 nA | 0.76 nA | 75.0 nA | 0.81 nA | 63.9 nA | A |
+| added bit-line load, stretch (cload) | 30 fF | 13.5 | 13.0 | 16.1 | 13.1 | 16.8 | A |
+| level-shifter pull-down margin (lshift), schematic | 2 at fs_cold | 23.1 | 20.1 | 25.1 | 11.2 | 28.7 | B |
+| switch turn-off (lshift), schematic | 100 ns at sf_hot | 4.4 ns | 5.3 ns | 4.1 ns | 4.8 ns | 5.4 ns | B |
+| Kelvin loop phase margin, 100 pF cables, set point VDD (kelvin) | 45 deg | 62.3 | 60.1 | 62.3 | 66.7 | 56.5 | A |
+| complementary bit-line in write stress (wwtv) | 5 mV | 2.81 | 1.78 | 4.42 | 2.27 | 2.20 | A |
+| named cells that cannot be written (wwtv) | 0 | 0 | 0 | 0 | 0 | 0 | A |
+| named cells with no SRRV flip (srrv) | 0 | 0 | 0 | 0 | 0 | 0 | D |
+| shifters on after VDD leads VDDH (vdd_first) | 0 | 0 | 0 | 0 | 0 | 0 | A |
+| switches on after reset (func) | 0 | 0 | 0 | 0 | 0 | 0 | C |
+| FORCE away from the set point with no path made (func) | 200 mV | 54.1 | 48.7 | 59.5 | 48.7 | 48.7 | C |
+| bit-lines outside -0.1 V to VDD + 0.1 V (func) | 0 | 0 | 0 | 0 | 0 | 0 | C |
+| highest and lowest bit-line in func, for the row above | | 1.853, -0.035 V | 1.674, -0.038 V | 2.034, -0.036 V | 1.678, -0.024 V | 1.660, -0.042 V | C |
+| cells without a full level at idle (idle) | 0 | 0 | 0 | 0 | 0 | 0 | A |
+
+The drawn slice alone (`signoff run signoff/slice.toml`, SIGNOFF PASS): DRC clean, LVS match
+(92 devices, 22 ports), 3936 um2, force-path resistance 1.82 kOhm at ss_cold with resistance and
+capacitance extracted, both planted layout faults caught by LVS.
+
+SRRV margins (VDD minus the flip supply) through the tree, run D: 1698.5 mV at tt, 586.5 mV at
+ss_cold, 1786.5 mV at ff_hot, 602.5 mV at fs_cold and 1510.5 mV at sf_hot; WWTV margins, run A,
+696.5, 592.5, 774.5, 525.5 and 680.5 mV. The largest sense cable that keeps 45 degrees of margin is
+200 pF at tt, ss_cold and ff_hot, 300 pF at fs_cold and 150 pF at sf_hot (run B). The crossings of
+the corners' ranges are in the note "Crossing runs".
 
 ## Getting started
 
-You need the sign-off command `signoff` on the path, ngspice 45 with the Icarus co-simulation
-bridge, xschem, Icarus Verilog, Python 3 with numpy and pytest, and the sky130A PDK under
-`$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Until then the run
-ends in SIGNOFF OPEN, with every open item in `signoff/pending`.
+You need the sign-off command `signoff` on the path (the project's sign-off; only a `signoff run`
+whose last line is SIGNOFF PASS is signed off), ngspice 45 with the Icarus co-simulation bridge,
+xschem, Magic, KLayout, Icarus Verilog, Python 3 with numpy and pytest, and the sky130A PDK under
+`$PDK_ROOT`. Until every item is closed the run ends in SIGNOFF OPEN, with every open item in
+`signoff/pending`.
 
 Run the main job, an SRRV sweep of cell r3c7 through the tree at the typical corner:
 
     make sweep
 
-Build everything and pass the tests (netlists, the logic images, the generated files, pytest, the
-logic self-check and the whole `signoff run`):
+Build everything and pass the tests (netlists, the logic images, the slice layout, the generated
+files, pytest, the logic self-check, and `signoff run` of the slice and of the whole circuit):
 
     make test
 
@@ -86,16 +135,18 @@ logic self-check and the whole `signoff run`):
 |---|---|
 | `make sweep METRIC=srrv CELL=r3c7 CORNER=ss TEMP=0` | SRRV of one cell, both sides, the less stable one reported |
 | `make sweep METRIC=wwtv CELL=r12c0 SIDE=blc` | WWTV of one side of one cell |
-| `make leak CORNER=ff TEMP=85` | off leakage into the selected path at worst bias |
+| `make leak CORNER=ff TEMP=85` | off leakage into the selected path at the worst of twelve biases |
 
 CORNER takes a process (tt, ss, ff, fs, sf) or a corner name of the table below, and TEMP
-overrides its temperature. Each result is labelled schematic, extracted or model.
+overrides its temperature. Each result is labelled schematic, extracted or model; these commands
+run on the schematic.
 
 The finder looks for the sudden drop in the force current as the cell supply (SRRV) or the
 word-line supply (WWTV) is ramped. For SRRV, a side that does not flip down to 0 V is the more
 stable side, and the cell's figure is the other side. For WWTV, a side that does not flip up to
 VWL = VDD is a write failure, and the cell is reported as such. A flat, truncated or garbled curve
-is an error.
+is an error. The sweeps ramp at 2000 V/s with a 2 us maximum time step, so a trip point is resolved
+to 4 mV; the solver settings behind that are in the note "Time step of the SRRV and WWTV sweeps".
 
 ## Corners
 
@@ -107,30 +158,39 @@ is an error.
 | fs_cold | fs (slow nfet, fast pfet) | 1.62 V | 5.5 V | 0 C |
 | sf_hot | sf (fast nfet, slow pfet) | 1.62 V | 4.5 V | 85 C |
 
+The crossings of these ranges (fs at 85 C with 5.5 V, ff cold at 1.62 V, ss hot at 1.98 V, and
+passives against transistors) are run outside CI from `signoff/crossing.toml`; see the
+note "Crossing runs".
+
 ## Benches
 
-| bench | what it runs | CPU time at tt |
+| bench | what it runs | CPU time |
 |---|---|---|
-| lshift | level-shifter margin and edges | 1.3 s |
-| rpath | force-path resistance, dc sweep | 3.5 s |
-| leak | leakage at both polarities | 1.7 s |
-| verr | sense voltage error, six settled transients | 8 s |
-| ierr | current error, six settled transients | 10 s |
-| cload | bit-line capacitance by AC | 2.3 s |
-| kelvin | Kelvin loop gain by AC | 5.3 s |
-| bbm | select sequence through the IP with the co-simulated logic | see below |
-| srrv | 16 sweeps of the whole circuit, tree and direct | 437 s |
-| wwtv | 16 sweeps of the whole circuit, tree and direct | 466 s |
-| idle | power-up, pattern write and idle average | see below |
-| func | power-up, 16 writes, 16 reads, 32 selects | about 26 min wall in that CI run, five corners at once with other whole-circuit runs beside them |
+| lshift | level-shifter margin and edges | 1.3 s at tt |
+| rpath | force-path resistance, dc sweep, also at 85 C and 1.98 V | 7.8 s at tt |
+| leak | leakage at twelve biases, clamp and switch parts apart | 2.8 s at tt |
+| verr | sense voltage error, six settled transients | 14 s at tt |
+| ierr | current error, six settled transients | 15 s at tt |
+| cload | bit-line capacitance by AC | 3.1 s at tt |
+| kelvin | Kelvin loop gain by AC, set point at VDD, cables 100 pF to 1 nF | 5.5 s at tt |
+| vdd_first | power-up with VDD 20 us ahead of VDDH | 4.6 s at tt |
+| bbm | select sequence through the IP with the co-simulated logic, against a reference copy | 60 s at tt |
+| srrv | 16 sweeps of the whole circuit, tree and direct | 83 min at tt with its five samples (about 6 min nominal, 15 min a sample) |
+| wwtv | 16 sweeps of the whole circuit, tree and direct | 35 min at tt with its five samples (about 6 min each) |
+| idle | power-up, pattern write and idle average | 5.1 min at tt |
+| func | power-up, 16 writes, 16 reads, 32 reads through the multiplexer | 8.2 min at tt (a hand run of the sim's deck) |
 
-The bbm and idle figures come from their own runs at each corner. CPU times are from single
-`signoff sim` runs on a loaded 8-core machine and vary by about a factor of two with the load.
+Each CPU time is the user and system time of `signoff sim signoff/bleta.toml BENCH --corner tt`
+(with its five mismatch samples where a row asks for them), run on 2026-12-23 on an 8-core
+machine with other whole-circuit runs beside it, and includes signoff's own work for the run.
+A whole `signoff run signoff/bleta.toml` on commit a70a337 took 258 CPU-minutes (15,465 s of
+user and system time, 36 minutes on 8 cores); see the pending list for the CI budget.
 
 The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
 crosses over at about 35 kHz, -0.2 to 2.4 V and 150 uA compliance with an anti-windup at both
 limits, and 100 pF on each cable. It runs in local sense until a path is made and the sense lead
-has charged to the bit-line, and in Kelvin sense only while a cell is read.
+has charged to the bit-line (20 us at the first path, whose sense lead starts from 0 V, and 5 us
+after), and in Kelvin sense only while a cell is read.
 
 ## Files
 
@@ -138,8 +198,13 @@ has charged to the bit-line, and in Kelvin sense only while a cell is read.
 |---|---|
 | `schematic/` | xschem leaf cells of the IP and of the SRAM load |
 | `spice/` | upper levels; `bleta_top.spice`, `sram_array.spice` and `sram_periphery.spice` are generated by `scripts/` |
+| `layout/mux_slice.tcl` | the Magic script that draws `mux_slice` from the kit's device generators |
 | `rtl/` | `bleta_select` and `array_ctrl` |
 | `benches/` | ngspice decks, the bench SMU and the co-simulation wrappers; `func.sp`, `srrv.sp` and `wwtv.sp` are generated |
 | `bleta/` | measurement code: finder, deck writer, command line |
+| `signoff/bleta.toml` | the whole circuit's sign-off configuration, with the slice extracted |
+| `signoff/slice.toml` | the slice's own configuration: DRC, LVS, extraction, its path resistance and two planted faults |
+| `signoff/crossing.toml` | the crossing runs, outside CI |
+| `signoff/pending` | every open item, printed by CI |
 | `tests/` | pytest cases and the planted faults |
-| `doc/` | design review table and design failure notes |
+| `doc/` | design review table, design failure notes, the sweep time-step note, the layout and the crossing runs |
