@@ -162,8 +162,8 @@ README's results table unless a row names another run.
      - blocks CI on small machines
      - func: 100 ns Verilog precision in the bench images, a 5 MHz bench clock and a 100 ns
        maximum step; idle: write only, a 5 MHz clock; srrv and wwtv: one reload per run. The CI
-       script prints its own CPU total. Not met: the sign-off run of commit a70a337 took 258
-       CPU-minutes, most of it in the SRRV mismatch samples (see the note on the time step of the
+       script prints its own CPU total. Not met: ``.ci/run`` on a clean clone of commit 467e198
+       printed 281.7 CPU-minutes, most of it in the SRRV mismatch samples (see the note on the time step of the
        sweeps); the item is on the pending list.
      - the CPU total printed by ``.ci/run``; CPU per bench in the README; pending item
        ``ci_cpu_budget``

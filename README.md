@@ -184,7 +184,9 @@ Each CPU time is the user and system time of `signoff sim signoff/bleta.toml BEN
 (with its five mismatch samples where a row asks for them), run on 2026-12-23 on an 8-core
 machine with other whole-circuit runs beside it, and includes signoff's own work for the run.
 A whole `signoff run signoff/bleta.toml` on commit a70a337 took 258 CPU-minutes (15,465 s of
-user and system time, 36 minutes on 8 cores); see the pending list for the CI budget.
+user and system time, 36 minutes on 8 cores), and `.ci/run` on a clean clone of commit 467e198,
+with an empty HOME, printed 281.7 CPU-minutes and took 38.5 minutes on 8 cores. That is over the
+200 CPU-minutes set for CI, and the item is on the pending list.
 
 The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
 crosses over at about 35 kHz, -0.2 to 2.4 V and 150 uA compliance with an anti-windup at both
