@@ -1,9 +1,9 @@
 # Logic build and self-check
 
 IVL_DIR       := build/ivl
-IVL_FLAGS     := -g2012 -Wall -Wno-timescale -I rtl
+IVL_FLAGS     := -g2012 -Wall -Wno-timescale -I rtl -I benches/sv
 RTL_SOURCES   := rtl/bleta_select.sv rtl/array_ctrl.sv
-RTL_INCLUDES  := rtl/array_modes.svh
+RTL_INCLUDES  := rtl/array_modes.svh benches/sv/select_pins.svh
 SEQ_SOURCES   := benches/sv/bench_sequencer.sv
 LOGIC_WRAPPERS := func_seq idle_seq bbm_seq
 

@@ -28,7 +28,7 @@ C {lab_pin.sym} 220 200 0 0 {name=l14 lab=IN_B}
 C {lab_pin.sym} 260 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 260 200 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=M5 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {minimum width, L = 4 um: weak latch pfets, so ON rises over about 10 ns and the precharge holds the bit-line against the switch gate kick} 780 -10 0 0 0.25 0.25 {}
+T {minimum width, L = 4 um: weak latch pfets slow the switch gate edges, which cut the make kick on a held bit-line from 1.885 to 1.845 V in func at tt; ON crosses its half level 16 to 41 ns after the input (lshift, corners and crossings)} 780 -10 0 0 0.25 0.25 {}
 C {lab_pin.sym} 740 30 0 0 {name=l17 lab=ON_B}
 C {lab_pin.sym} 700 0 0 0 {name=l18 lab=ON}
 C {lab_pin.sym} 740 -30 0 0 {name=l19 lab=VDDH}

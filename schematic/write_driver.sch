@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=D}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=D_N}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {weak data inverter, L = 1 um: the data edge on the 16 um gate of M3 takes a few ns, so the precharge holds the bit-line against its kick} 60 -50 0 0 0.2 0.2 {}
+T {weak data inverter, L = 1 um: a slower data edge on the 16 um gate of M3 cut its kick on a held bit-line from 1.915 to 1.841 V in func at tt} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=D_N}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=D}

@@ -88,13 +88,7 @@ module bbm_seq #(
   end
 
   // Map pins to bits
-  for (genvar i = 0; i < 32; i++) begin : g_select_pin
-    assign out_vec0[i] = sel1[i];
-  end
-  for (genvar i = 0; i < 4; i++) begin : g_group_pin
-    assign out_vec1[32 + i] = sel2[i];
-  end
-  assign out_vec1[36] = busy;
+  `include "select_pins.svh"
   assign out_vec1[37] = done;
 
   // Reject counts the step logic cannot hold
