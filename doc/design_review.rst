@@ -61,8 +61,10 @@ are on the pending list (``signoff/pending``).
      - minor for sign-off
      - VDDH ramps first. The logic stays in reset until VDD is valid and reset turns every
        shifter off.
-     - project row ``func_switches_after_reset``. The run with VDD leading is not built
-       (pending).
+     - project rows ``func_switches_after_reset`` and ``vdd_first_switches`` (VDD 20 us ahead
+       of VDDH: no shifter on at any corner or crossing). Halving the vdd_first bench's maximum
+       step to 50 ns at tt and sf_hot (hand copies of its signoff sim decks) left no shifter on and
+       the lowest bit-line unchanged (1.0789 and 0.9869 V).
    * - R8
      - Off nfets at 0.5 um leak almost independently of width.
      - risks leakage

@@ -85,7 +85,9 @@ no time reversal at any corner. Halving the maximum step to 50 ns at tt moved no
 (FORCE excursion 54.059 against 54.064 mV, every count unchanged) and took 695 s against 487 s. At
 sf_hot, on the final bench sequence, the halved step gave the same counts, a FORCE excursion of
 48.658 against 48.653 mV, and a highest bit-line of 1.6599 V at both steps (lowest -0.040 against
--0.042 V); it took 636 s against 509 s.
+-0.042 V); it took 636 s against 509 s. The idle bench, whose figures rest on the written cells,
+gave the same at ff_hot with a 50 ns step (a hand copy of the deck of the signoff run of a70a337):
+no unresolved cell, no pattern error, 74.995 against 74.994 nA.
 
 First path at sf_hot under a halved step
 ----------------------------------------
