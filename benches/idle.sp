@@ -8,6 +8,7 @@
 * small gmin, so junction shunts add no current to a figure of nanoamperes
 * Integrate with gear, so capacitor currents do not ring in the supply currents after an edge.
 .option gmin=1e-15 method=gear
+.option klu
 
 * supplies, VDDH first
 * The rails are not named vdd or vddh: on an instance of about 100 ports ngspice turns a node
@@ -85,12 +86,14 @@ Asense [ vok out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12
 + sa_d13 sa_d14 sa_d15 ] sense_bridge
 .model sense_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10
 
-* 5 MHz clock
+* 5 MHz clock, stopped by the done flag
 * The logic image runs at a 100 ns time precision (logic.mk), so every edge falls on its grid, and
-* the largest time step below stays within one tick of it.
-Aclock 0 clk clock_source
-.model clock_source d_osc cntl_array=[0 1] freq_array=[5Meg 5Meg] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-10 fall_delay=1e-10
+* the largest time step below stays within one tick of it. Each clock edge is a time-step
+* breakpoint and costs the solver about four steps, so the clock drops to 1 kHz once the pattern
+* is written and no edge falls in the idle window. No analog block takes the clock.
+Aclock vdone clk clock_source
+.model clock_source d_osc cntl_array=[0 0.6 1.2 1.8] freq_array=[5Meg 5Meg 1k 1k] duty_cycle=0.5
++ init_phase=0 rise_delay=1e-10 fall_delay=1e-10
 
 * logic outputs through 1 kOhm into the kit buffers of bleta_top
 Adrive [ sel1_0_d sel1_1_d sel1_2_d sel1_3_d sel1_4_d sel1_5_d sel1_6_d sel1_7_d sel1_8_d sel1_9_d

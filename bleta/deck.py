@@ -11,18 +11,26 @@ NAMED_CELLS = ((0, 0), (3, 7), (12, 0), (15, 15))
 MODES = ("tree", "direct")
 
 # The swept supply moves TRIP_STEP per maximum time step, which is the resolution of a trip.
-# Output points fall every 1 mV of supply.
 RAMP_RATE = 2000.0
 MAX_STEP = 2e-6
 TRIP_STEP = RAMP_RATE * MAX_STEP
 OUTPUT_STEP = 1e-3 / RAMP_RATE
-HOLD = 100e-6
+
+# The WWTV ramp covers its first 0.6 V, where the word-line is too low to write any cell, four
+# times faster. The finder refuses a trip found there, since its step is coarser than TRIP_STEP.
+FAST_RATE = 4 * RAMP_RATE
+FAST_SPAN = {"srrv": 0.0, "wwtv": 0.6}
+
+# The SRRV word-line rises slowly during the hold, by at most 44 mV (at 1.98 V) per maximum step
+HOLD = {"srrv": 130e-6, "wwtv": 100e-6}
 FIRST_BREAK = 10e-12
 WORD_LINE_START = 10e-6
-WORD_LINE_RISE = 1e-6
-# The SRRV word-line rises through this many source corners, each one a time-step breakpoint
-WORD_LINE_POINTS = 40
+WORD_LINE_END = 100e-6
 SRRV_END = 0.0
+
+# A sweep stops this long after the measured cell flips, and its file says so in a stop_flag column
+STOP_DELAY = 50e-6
+END_SLACK = 1e-9
 SOLVER_OPTIONS = "method=gear chgtol=1e-16"
 
 # bench parts
@@ -182,6 +190,57 @@ def state_lines(named, modes):
     return lines
 
 
+def start_lines(levels):
+    """Initial conditions of the logic nodes at the levels of the netlist's sources.
+
+    With every logic node at its level, the start from uic settles in about a third of the
+    iterations. A sweep whose levels differ after alter starts those few nodes from the wrong
+    level, which the solver resolves like any other start. The level-shifter inputs carry the
+    names of the extracted slice, so a run on the schematic slice does without those lines.
+    """
+    nodes = {}
+    for port, high in levels.items():
+        if high:
+            nodes[f"v({port})"] = "{vdd}"
+            nodes[f"v(xtop.{port}_b)"] = "{vdd}"
+
+    # Level shifters: ON or ON_B at the gate supply, inputs inverted
+    shifters = [(line // 8, line % 8, levels[f"sel1_{line}"]) for line in range(2 * COLUMNS)]
+    shifters += [(group, 8, levels[f"sel2_{group}"]) for group in range(4)]
+    for group, index, high in shifters:
+        prefix = f"xtop.xmux.xg{group}"
+        if high:
+            nodes[f"v({prefix}.on{index})"] = "{vddh}"
+        else:
+            nodes[f"v({prefix}.on_b{index})"] = "{vddh}"
+            nodes[f"v({prefix}.xls{index}_in_b)"] = "{vdd}"
+
+    # Group buses: a made path holds them at the line's VDD, the off switches of the other groups
+    # at levels read from a settled run at tt, scaled with VDD
+    for group in range(4):
+        made = levels[f"sel2_{group}"]
+        nodes[f"v(xtop.xmux.xg{group}.force_group)"] = "{vdd}" if made else "{vdd*0.15}"
+        nodes[f"v(xtop.xmux.xg{group}.sense_group)"] = "{vdd}" if made else "{vdd*0.29}"
+    nodes["v(xtop.xmux.sense_bus)"] = "{vdd}"
+
+    # Periphery: sense amplifiers off and precharged, drivers idle, and the stack nodes between
+    # off transistors at levels read from a settled run at tt
+    for column in range(COLUMNS):
+        if not levels["sae"]:
+            for node in ("input_bl", "input_blc", "latch_bl", "latch_blc"):
+                nodes[f"v(xtop.xper.xsa{column}.{node})"] = "{vdd}"
+            nodes[f"v(xtop.xper.xsa{column}.tail)"] = "{vdd*0.76}"
+        if not levels[f"d{column}"]:
+            nodes[f"v(xtop.xper.xwd{column}.d_n)"] = "{vdd}"
+        if not levels[f"we{column}"]:
+            nodes[f"v(xtop.xper.xwd{column}.bl_tail)"] = "{vdd*0.78}"
+    for row in range(ROWS):
+        if not levels[f"wlin{row}"]:
+            nodes[f"v(xtop.xper.xwl{row}.in_n)"] = "{vdd}"
+    items = [f"{node}={value}" for node, value in nodes.items()]
+    return [".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+
+
 def saved_vectors(metric, selections, modes):
     vectors = [f"v({'imon' if mode == 'tree' else 'imon_direct'})" for mode in modes]
     vectors.append("v(vddc)" if metric == "srrv" else "v(vwl)")
@@ -213,35 +272,58 @@ def alter_lines(levels, current, states, current_states):
     return lines
 
 
-def word_line_rise():
-    """Corners of the SRRV word-line rise, so that no time step spans more than 1/40 of it.
+def fast_end(metric):
+    """Time at which the ramp slows to RAMP_RATE."""
+    check_metric(metric)
+    return HOLD[metric] + FAST_SPAN[metric] / FAST_RATE
 
-    With one corner at each end, steps of about 0.25 us took the word-line up by 0.45 V at a time,
-    and a measured cell landed in its other state within one step (tt sample 2, r15c15 BLC tree,
-    with the drawn slice), while the direct sweep of the same cell and a 1 us maximum step did not.
-    """
-    points = []
-    for k in range(1, WORD_LINE_POINTS + 1):
-        time = WORD_LINE_START + k * WORD_LINE_RISE / WORD_LINE_POINTS
-        level = "{vdd}" if k == WORD_LINE_POINTS else f"{{vdd*{k / WORD_LINE_POINTS:g}}}"
-        points.append(f"{time:.7g} {level}")
-    return " ".join(points)
+
+def ramp_source(metric):
+    """PWL corners of the swept supply: hold, fast part if any, then the ramp at RAMP_RATE."""
+    span = FAST_SPAN[metric]
+    hold, fast = HOLD[metric], fast_end(metric)
+    stop = f"{{{fast:g}+(vdd-{span:g})/{RAMP_RATE:g}}}" if span else f"{{{hold:g}+vdd/{RAMP_RATE:g}}}"
+    if metric == "srrv":
+        knee = f" {fast:g} {{vdd-{span:g}}}" if span else ""
+        return f"pwl(0 {{vdd}} {hold:g} {{vdd}}{knee} {stop} {SRRV_END:g})"
+    knee = f" {fast:g} {span:g}" if span else ""
+    return f"pwl(0 0 {FIRST_BREAK:g} 0 {hold:g} 0{knee} {stop} {{vdd}})"
+
+
+def stop_expression(metric):
+    """Control-block expression of a sweep's end time, in the supply read from Vvdd."""
+    span = FAST_SPAN[metric]
+    if span:
+        return f"{fast_end(metric):g} + (supply - {span:g}) / {RAMP_RATE:g}"
+    return f"{HOLD[metric]:g} + supply / {RAMP_RATE:g}"
 
 
 def sweep_block(metric, selection, alters):
     monitor = "imon" if selection.mode == "tree" else "imon_direct"
     swept = "v(vddc)" if metric == "srrv" else "v(vwl)"
+    measured, opposite = curve_nodes(metric, selection)[:2]
     nodes = " ".join(curve_nodes(metric, selection))
     name = curve_name(metric, selection.row, selection.column, selection.side, selection.mode)
     return [
         f"* {cell_name(selection.row, selection.column)} {selection.side} {selection.mode}",
         "let supply = @vvdd[dc]",
         *alters,
-        f"let stop = {HOLD:g} + supply / {RAMP_RATE:g}",
-        f"tran {OUTPUT_STEP:g} $&stop 0 {MAX_STEP:g} uic",
-        "linearize",
+        f"let sweep_end = {stop_expression(metric)}",
+        "set sweep_end = $&sweep_end",
+        f"stop when {measured} > {opposite}",
+        f"tran {OUTPUT_STEP:g} $&sweep_end 0 {MAX_STEP:g} uic",
+        "let flip_time = time[length(time) - 1]",
+        f"if flip_time lt $sweep_end - {END_SLACK:g}",
+        f"  let run_to = flip_time + {STOP_DELAY:g}",
+        "  delete all",
+        "  stop when time > $&run_to",
+        "  resume",
+        "end",
+        "delete all",
+        f"let stopped = time[length(time) - 1] lt $sweep_end - {END_SLACK:g}",
         f"let force = v({monitor}) / 1e4",
-        f"wrdata {name} {swept} force {nodes}",
+        "let stop_flag = stopped + 0 * time",
+        f"wrdata {name} {swept} force {nodes} stop_flag",
         "destroy all",
         "",
     ]
@@ -278,15 +360,14 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
     netlist_levels = logic_levels(metric, first)
     netlist_states = relay_states(lines_used, first)
 
-    ramp = f"{{{HOLD:g}+vdd/{RAMP_RATE:g}}}"
     if metric == "srrv":
         title = "* SRRV sweeps through the tree and by direct probing"
-        vddc = f"pwl(0 {{vdd}} {HOLD:g} {{vdd}} {ramp} {SRRV_END:g})"
-        vwl = f"pwl(0 0 {FIRST_BREAK:g} 0 {WORD_LINE_START:g} 0 {word_line_rise()})"
+        vddc = ramp_source(metric)
+        vwl = f"pwl(0 0 {FIRST_BREAK:g} 0 {WORD_LINE_START:g} 0 {WORD_LINE_END:g} {{vdd}})"
     else:
         title = "* WWTV sweeps through the tree and by direct probing"
         vddc = "{vdd}"
-        vwl = f"pwl(0 0 {FIRST_BREAK:g} 0 {HOLD:g} 0 {ramp} {{vdd}})"
+        vwl = ramp_source(metric)
     if modes == ("tree",):
         title = title.replace(" and by direct probing", "")
 
@@ -317,12 +398,15 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
         "Vvddh vddh_supply 0 {vddh}",
         "* The swept supply ramps instead of a dc sweep. In HSPICE compatibility mode ngspice solves",
         "* every dc point from scratch, and with the SMU loop each point can land in either cell state.",
-        "* VWL starts at 0 V, so no word-line opens while the logic settles from its 0 V start, and",
-        "* the SRRV word-line rises at 10 us. The corner at 10 ps holds the first time step below",
-        "* 1 ps, so the start from the initial conditions is a resolved transient. A first step of",
-        "* a few ns left cells flipped or at their metastable point. The SRRV word-line rises in 1 us",
-        "* through 40 corners, so that each step takes it up by 45 mV at most: with 0.45 V steps a",
-        "* measured cell could land in its other state within one step.",
+        "* VWL starts at 0 V, so no word-line opens while the logic settles from its 0 V start. The",
+        "* corner at 10 ps holds the first time step below 1 ps, so the start from the initial",
+        "* conditions is a resolved transient. A first step of a few ns left cells flipped or at their",
+        "* metastable point. The SRRV word-line rises from 10 us to 100 us, so that each 2 us step",
+        "* takes it up by 44 mV at most: with 0.45 V steps a measured cell could land in its other",
+        "* state within one step. VWL covers its first 0.6 V in WWTV four times faster than the rest.",
+        "* A sweep ends 50 us (100 mV) after the measured cell flips, since nothing after its trip is",
+        "* measured, and its file carries a stop_flag column of 1, so the finder takes the early end",
+        "* as planned. Output points are the solver's own, 4 mV apart at most.",
         f"Vvddc vddc 0 {vddc}",
         f"Vvwl vwl 0 {vwl}",
         "",
@@ -355,6 +439,9 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
         "* the supplies, the SMUs and their cables start at their working levels too. An SMU that",
         "* started at 0 V would pull its bit-line down through the relay and disturb the cells on it.",
         *state_lines(set(cells), modes),
+        "",
+        "* logic nodes at their levels, so the start settles quickly",
+        *start_lines(netlist_levels),
         "",
         ".control",
         "set wr_singlescale",

@@ -20,6 +20,9 @@ FLAT_RELATIVE = 1e-3
 MIN_POINTS = 20
 END_TOLERANCE = 1e-4
 
+# A sweep stopped after its cell flipped must run on this many step spans past the trip
+STOPPED_SPANS = 20
+
 
 class CurveError(ValueError):
     """A curve that cannot give a trip point or a clean no-flip."""
@@ -142,7 +145,7 @@ def check_label(label):
         raise ValueError(f"unknown label {label!r}; valid: {', '.join(LABELS)}")
 
 
-def validate(x, y, sweep):
+def validate(x, y, sweep, stopped=False):
     try:
         x = np.asarray(x, dtype=float)
         y = np.asarray(y, dtype=float)
@@ -161,8 +164,10 @@ def validate(x, y, sweep):
         raise TruncatedCurve(f"swept supply is not monotonic at point {bad + 1} ({x[bad + 1]:.6g} V)")
     if abs(x[0] - sweep.start) > END_TOLERANCE:
         raise TruncatedCurve(f"sweep starts at {x[0]:.6g} V, planned {sweep.start:.6g} V")
-    if abs(x[-1] - sweep.end) > END_TOLERANCE:
+    if not stopped and abs(x[-1] - sweep.end) > END_TOLERANCE:
         raise TruncatedCurve(f"sweep stops at {x[-1]:.6g} V before its planned end {sweep.end:.6g} V")
+    if stopped and (x[-1] - sweep.end) * sweep.direction > -END_TOLERANCE:
+        raise TruncatedCurve(f"sweep marked as stopped early runs to its planned end {sweep.end:.6g} V")
 
     span = float(np.ptp(y))
     if span <= max(FLAT_FLOOR, FLAT_RELATIVE * float(np.max(np.abs(y)))):
@@ -192,13 +197,21 @@ def find_drop(x, y, span):
     return None
 
 
-def find_trip(x, y, sweep, side, label="schematic"):
+def find_trip(x, y, sweep, side, label="schematic", stopped=False):
+    """Trip or no-flip of one swept curve. A stopped curve ended early on purpose, after its cell
+    flipped, and must hold a trip with STOPPED_SPANS step spans of curve after it."""
     check_side(side)
     check_label(label)
-    x, y = validate(x, y, sweep)
+    x, y = validate(x, y, sweep, stopped)
     k = find_drop(x, y, sweep.max_step)
     if k is None:
+        if stopped:
+            raise TruncatedCurve(f"sweep stopped at {x[-1]:.6g} V with no trip before it")
         return NoFlip(sweep.metric, side, label, float(x[-1]))
+    run_on = abs(x[-1] - x[k + 1])
+    if stopped and run_on < STOPPED_SPANS * sweep.max_step:
+        raise TruncatedCurve(f"sweep stopped {run_on * 1e3:.1f} mV past its trip, short of "
+                             f"{STOPPED_SPANS * sweep.max_step * 1e3:.0f} mV")
 
     # Report the midpoint of the step, so the error is half a step.
     step = abs(x[k + 1] - x[k])

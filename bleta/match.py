@@ -35,17 +35,18 @@ def load_side(folder, metric, row, column, side, mode, vdd, label="schematic"):
     measured = deck.storage_node(row, column, deck.measured_node(side))
     opposite = deck.storage_node(row, column, "qb" if deck.measured_node(side) == "q" else "q")
     other_line = f"v({deck.line_net('blc' if side == 'bl' else 'bl', column)})"
-    required = ["time", swept_column(metric), "force", measured, opposite]
+    required = ["time", swept_column(metric), "force", measured, opposite, "stop_flag"]
     if metric == "wwtv":
         required.append(other_line)
     columns = read_curve(Path(folder) / name, required)
 
     # Check the hold settled, since each sweep starts from initial conditions
     time, force = columns["time"], columns["force"]
-    ramp = time >= deck.HOLD * (1 - 1e-6)
+    hold = deck.HOLD[metric]
+    ramp = time >= hold * (1 - 1e-6)
     if np.count_nonzero(ramp) < 2:
         raise CurveError(f"{name} ends before its ramp starts")
-    before = time <= (deck.HOLD - SETTLE_SPAN) * (1 + 1e-6)
+    before = time <= (hold - SETTLE_SPAN) * (1 + 1e-6)
     if not np.any(before):
         raise CurveError(f"{name} holds no point {SETTLE_SPAN * 1e6:g} us before its ramp")
     settled, earlier = force[ramp][0], force[before][-1]
@@ -59,8 +60,15 @@ def load_side(folder, metric, row, column, side, mode, vdd, label="schematic"):
         raise CurveError(f"{name}: cell did not start with '0' on {side} "
                          f"(nodes {start_low:.3f} V and {start_high:.3f} V)")
 
+    # Take an early end as planned only where the bench says it stopped the sweep
+    flags = set(columns["stop_flag"].tolist())
+    if flags not in ({0.0}, {1.0}):
+        raise CurveError(f"{name}: stop_flag must be 0 or 1 throughout, found {sorted(flags)}")
+    stopped = flags == {1.0}
+
     sweep = Sweep.planned(metric, vdd, srrv_end=deck.SRRV_END, max_step=deck.TRIP_STEP)
-    result = find_trip(columns[swept_column(metric)][ramp], columns["force"][ramp], sweep, side, label)
+    result = find_trip(columns[swept_column(metric)][ramp], columns["force"][ramp], sweep, side, label,
+                       stopped=stopped)
     other = float(np.max(columns[other_line][ramp])) if metric == "wwtv" else None
     return SideCurve(result, other)
 

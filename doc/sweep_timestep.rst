@@ -17,18 +17,22 @@ Settings
 ===============================  ============================================================
 Setting                          Value
 ===============================  ============================================================
-Ramp rate                        2000 V/s
+Ramp rate                        2000 V/s, and 8000 V/s over the first 0.6 V of the WWTV ramp,
+                                 where the word-line is too low to write any cell
 Maximum time step                2 us, which is 4 mV of supply and the resolution of a trip
-Output step (``linearize``)      0.5 us, which is 1 mV of supply
-Hold before the ramp             100 us
+Output points                    the solver's own time points, at most 4 mV apart on the ramp
+Hold before the ramp             130 us for SRRV, 100 us for WWTV
 Integration                      Gear
 Charge tolerance (``chgtol``)    1e-16 C
 Device bypass                    off, the ngspice default
 First time step                  below 1 ps, set by a corner of the VWL source at 10 ps
-VWL in the SRRV hold             0 V up to 10 us, then a rise to VDD in 1 us through 40
-                                 corners, 45 mV apart
-Initial conditions               every cell, every bit-line at VDD, VDDC, VWL, and both SMUs
-                                 with their cables at VDD
+VWL in the SRRV hold             0 V up to 10 us, then a straight rise to VDD at 100 us, at most
+                                 44 mV per maximum step
+End of a sweep                   50 us (100 mV) after the measured cell's nodes cross, or the
+                                 end of the ramp, with a ``stop_flag`` column in the file
+Initial conditions               every cell, every bit-line at VDD, VDDC, VWL, both SMUs with
+                                 their cables at VDD, and the logic nodes of the periphery and
+                                 the multiplexer at the levels of the netlist's sources
 Reloads                          one ``reset`` per run
 ===============================  ============================================================
 
@@ -87,11 +91,13 @@ below. A hand copy of that run's deck, with the sweep alone and the bit-lines sa
 flip at the word-line's rise: the word-line rose in 1 us between two source corners, the solver
 took steps of about 0.25 us across it, and within the step that took the word-line from 0.45 to
 0.9 V the cell landed in its other state. The same deck with a 1 us maximum step, and the direct
-sweep of the same cell, read the cell at 78.2 uA and did not flip. The rise now runs through 40
+sweep of the same cell, read the cell at 78.2 uA and did not flip. The rise then ran through 40
 source corners, each a time-step breakpoint, so that no step takes the word-line up by more than
 45 mV. With that change the hand deck started clean at both a 2 us and a 1 us maximum step, with
 the same read current (78.2 uA) and cell nodes, and it took 43 s against the 50 s of the failing
-deck, since the flipped cell had cost the solver more than the 138 extra time points.
+deck, since the flipped cell had cost the solver more than the 138 extra time points. The
+word-line now rises in a straight line over 90 us within the hold, which keeps each maximum step
+below 45 mV without the breakpoints (see the section on the cost of a sweep).
 
 Settings tried
 --------------
@@ -141,7 +147,8 @@ the kit draws mismatch in netlist order, the samples of the later lines are othe
 Halving check
 -------------
 
-The decks of the runs below were run again by hand with a maximum step of 1 us (2 mV of supply)
+This check was made on the settings of commit 467e198, before the changes of the next section,
+which has its own check. The decks of the runs below were run again by hand with a maximum step of 1 us (2 mV of supply)
 in place of 2 us and nothing else changed. Over the 96 sweeps no sweep changed between a trip and
 no flip, and no trip point moved by more than 3 mV, below the 4 mV resolution. The table lists the
 sweeps that moved most in each run and one that did not move.
@@ -229,4 +236,54 @@ as run                     57 s    5385        reference
 =========================  ======  ==========  ==========================================
 
 The cost moves with gmin in no steady direction, so no setting was changed on one sweep's
-evidence, and a change would need the halving check again. The run cost stays on the pending list.
+evidence.
+
+Cost of a sweep
+---------------
+
+A sweep pays for its start, its hold and its ramp. The sweep r0c0 with '0' on BL through the tree,
+at tt, with the settings of commit 7cd327e, took 866 time points and 2219 Newton iterations: 512
+in the first 10 us, where about 200 logic nodes of the periphery and the multiplexer settle from
+0 V, 543 in the 1 us word-line rise through 40 source corners, since each corner is a time-step
+breakpoint and costs the solver about five steps, 113 in the rest of the hold and 1051 on the
+ramp. The matching WWTV sweep took 1862. The device load takes about 70 % of the analysis time, so
+the cost follows the iteration count. The changes below were each run on that sweep by hand, from
+the deck of the named ``signoff sim`` run with its own ``.spiceinit``.
+
+=====================================================  ==========  ==========
+Change                                                 SRRV        WWTV
+=====================================================  ==========  ==========
+settings of commit 7cd327e                             2219        1862
+word-line rise from 10 to 100 us, hold of 130 us       1763
+first 0.6 V of the WWTV ramp at 8000 V/s                           1499
+logic nodes started at their levels, sweep stopped     1478        1024
+100 mV after the flip, solver's own output points
+=====================================================  ==========  ==========
+
+The early stop saves most where a cell trips early in its ramp: every WWTV sweep (trips near
+1.1 V of a ramp to VDD) and the SRRV sweeps of mismatch samples whose weak side trips near 1.1 V.
+A nominal SRRV trip lies near 0.1 V, so those sweeps run on almost to their end. The stop rule is
+ngspice's ``stop when`` on the measured cell's two storage nodes, and ``resume`` runs the sweep on
+for 50 us. The finder takes an early end only from a file whose ``stop_flag`` column is 1, and
+then only with a trip and at least 80 mV of curve after it. Without ``linearize`` the output
+points are the solver's, which moved the trips of the named cells by at most 0.5 mV in the two
+sweeps compared. The logic-node starting levels are written by ``bleta/deck.py`` from the sources'
+levels, with the group buses and the stack nodes between off transistors at fractions of VDD read
+from a settled run at tt. A node that a sweep's ``alter`` sets to another level starts wrong and
+settles as before, and the names of the level-shifter inputs are those of the extracted slice.
+
+Not kept, with the reason:
+
+=====================================================  ============================================
+Variant                                                Result
+=====================================================  ============================================
+SRRV ramp's first 0.4 V at 8000 V/s                    1750 iterations against 1763: no gain
+``chgtol=1e-15`` with the slow word-line rise          sample 1 took 808 s against 800 s
+``gmin=1e-11 vntol=1e-5 abstol=1e-10``                 sample 1 took 787 s against 800 s, and its
+                                                       r12c0 BL tree sweep tripped at 0.1445 V
+                                                       where the reference sweep did not flip
+``trtol=14``, ``reltol=3e-3``, ``vntol=1e-5``          15 to 19 % fewer iterations up to 460 us of
+                                                       sample 1, not run further
+``maxord=1``                                           twice the iterations
+=====================================================  ============================================
+

@@ -81,23 +81,50 @@ def test_one_reload_for_the_second_cell_state(metric):
 
 def test_sweep_step_and_resolution():
     text = deck.deck("srrv")
-    assert f"tran {deck.OUTPUT_STEP:g} $&stop 0 {deck.MAX_STEP:g} uic" in text
+    assert f"tran {deck.OUTPUT_STEP:g} $&sweep_end 0 {deck.MAX_STEP:g} uic" in text
     assert f"pwl(0 0 {deck.FIRST_BREAK:g} 0 " in text
 
 
+def pwl_corners(text, source):
+    """Times and level expressions of a PWL source of the deck."""
+    line = next(line for line in text.splitlines() if line.startswith(f"{source} "))
+    return re.findall(r"(\{[^}]*\}|[0-9.e+-]+) (\{[^}]*\}|[0-9.e+-]+)", line.split("pwl(", 1)[1])
+
+
+def level(expression, vdd):
+    return float(eval(expression.strip("{}"), {"vdd": vdd}))
+
+
 def test_srrv_word_line_rise_is_resolved():
-    text = deck.deck("srrv")
-    source = next(line for line in text.splitlines() if line.startswith("Vvwl "))
-    corners = re.findall(r"([0-9.e+-]+) (\{[^}]*\}|0)", source.split("pwl(", 1)[1])
-    times = [float(time) for time, _ in corners]
-    rise = [t for t in times if t > deck.WORD_LINE_START]
-    assert len(rise) == deck.WORD_LINE_POINTS
-    assert max(rise) == pytest.approx(deck.WORD_LINE_START + deck.WORD_LINE_RISE)
-    assert max(b - a for a, b in zip([deck.WORD_LINE_START] + rise, rise)) <= deck.WORD_LINE_RISE / 39
-    assert corners[-1][1] == "{vdd}"
+    for vdd in (1.62, 1.98):
+        corners = [(level(t, vdd), level(v, vdd)) for t, v in pwl_corners(deck.deck("srrv"), "Vvwl")]
+        rise = [(t, v) for t, v in corners if t >= deck.WORD_LINE_START]
+        assert rise[0] == (pytest.approx(deck.WORD_LINE_START), 0)
+        assert rise[-1] == (pytest.approx(deck.WORD_LINE_END), pytest.approx(vdd))
+        slope = (rise[-1][1] - rise[0][1]) / (rise[-1][0] - rise[0][0])
+        assert slope * deck.MAX_STEP <= 0.045
+        assert deck.WORD_LINE_END <= deck.HOLD["srrv"] - 20e-6
     assert deck.TRIP_STEP == pytest.approx(deck.RAMP_RATE * deck.MAX_STEP)
     assert deck.TRIP_STEP <= 0.005
     assert deck.OUTPUT_STEP * deck.RAMP_RATE == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("metric, source", [("srrv", "Vvddc"), ("wwtv", "Vvwl")])
+def test_ramp_rates_and_end(metric, source):
+    text = deck.deck(metric)
+    stop = re.search(r"^let sweep_end = (.*)$", text, re.MULTILINE).group(1)
+    for vdd in (1.62, 1.8, 1.98):
+        corners = [(level(t, vdd), level(v, vdd)) for t, v in pwl_corners(text, source)]
+        ramp = [(t, v) for t, v in corners if t >= deck.HOLD[metric]]
+        assert ramp[0][0] == pytest.approx(deck.HOLD[metric])
+        assert (ramp[0][1], ramp[-1][1]) == ((vdd, 0.0) if metric == "srrv" else (0.0, vdd))
+        assert float(eval(stop, {"supply": vdd})) == pytest.approx(ramp[-1][0])
+        rates = [abs(b[1] - a[1]) / (b[0] - a[0]) for a, b in zip(ramp, ramp[1:])]
+        if deck.FAST_SPAN[metric]:
+            assert rates == [pytest.approx(deck.FAST_RATE), pytest.approx(deck.RAMP_RATE)]
+            assert abs(ramp[1][1] - ramp[0][1]) == pytest.approx(deck.FAST_SPAN[metric])
+        else:
+            assert rates == [pytest.approx(deck.RAMP_RATE)]
 
 
 @pytest.mark.parametrize("metric", ["srrv", "wwtv"])
@@ -182,3 +209,38 @@ def test_bad_mode_metric_and_side():
         deck.deck("nokit")
     with pytest.raises(ValueError, match="side"):
         deck.deck("wwtv", sides=("nokit",))
+
+
+@pytest.mark.parametrize("metric", ["srrv", "wwtv"])
+def test_each_sweep_stops_on_its_own_cell(metric):
+    text = deck.deck(metric)
+    order = deck.sweep_order(deck.NAMED_CELLS, deck.SIDES, deck.MODES)
+    rules = re.findall(r"^stop when (v\([^)]*\)) > (v\([^)]*\))$", text, re.MULTILINE)
+    assert len(rules) == len(order)
+    for selection, (measured, opposite) in zip(order, rules):
+        nodes = deck.curve_nodes(metric, selection)
+        assert (measured, opposite) == (nodes[0], nodes[1])
+    assert text.count("stop when time > $&run_to") == len(order)
+    writes = re.findall(r"^wrdata .* stop_flag$", text, re.MULTILINE)
+    assert len(writes) == len(order)
+    assert "linearize" not in text
+
+
+@pytest.mark.parametrize("metric", ["srrv", "wwtv"])
+def test_logic_nodes_start_at_the_netlist_levels(metric):
+    text = deck.deck(metric)
+    hints = dict(re.findall(r"(v\([^)]*\))=(\{[^}]*\}|0)", " ".join(
+        line for line in text.splitlines() if line.startswith(".ic") and "xarray" not in line)))
+    levels = deck.logic_levels(metric, deck.sweep_order(deck.NAMED_CELLS, deck.SIDES, deck.MODES)[0])
+    selected = [line for line in range(32) if levels[f"sel1_{line}"]]
+    assert selected == [0]
+    assert hints["v(xtop.xmux.xg0.on0)"] == "{vddh}"
+    assert hints["v(xtop.xmux.xg0.on8)"] == "{vddh}"
+    assert "v(xtop.xmux.xg0.on_b0)" not in hints
+    assert hints["v(xtop.xmux.xg1.on_b3)"] == "{vddh}"
+    assert hints["v(xtop.xmux.xg1.xls3_in_b)"] == "{vdd}"
+    assert hints["v(xtop.xmux.xg3.on_b8)"] == "{vddh}"
+    for port, high in levels.items():
+        assert (hints.get(f"v({port})") == "{vdd}") == high
+    for row in range(16):
+        assert (f"v(xtop.xper.xwl{row}.in_n)" in hints) == (not levels[f"wlin{row}"])

@@ -108,6 +108,36 @@ def test_truncated_sweep_fails():
         find_trip(x[keep], y[keep], Sweep.planned("srrv", 1.8), "bl")
 
 
+def test_sweep_stopped_after_its_trip():
+    # The bench runs on for 100 mV, and the finder asks for 80 mV at the bench's 4 mV step
+    x, y = srrv_curve(trip=0.640, end=0.540)
+    result = find_trip(x, y, Sweep.planned("srrv", 1.8, max_step=deck.TRIP_STEP), "bl", stopped=True)
+    assert result.supply == pytest.approx(0.640, abs=STEP)
+    x, y = wwtv_curve(trip=1.230)
+    keep = x <= 1.330
+    result = find_trip(x[keep], y[keep], Sweep.planned("wwtv", 1.62, max_step=deck.TRIP_STEP), "blc",
+                       stopped=True)
+    assert result.supply == pytest.approx(1.230, abs=STEP)
+
+
+def test_stopped_sweep_without_a_trip_fails():
+    x, y = srrv_curve(trip=0.300, end=0.540)
+    with pytest.raises(TruncatedCurve, match="no trip"):
+        find_trip(x, y, Sweep.planned("srrv", 1.8), "bl", stopped=True)
+
+
+def test_stopped_sweep_too_soon_after_its_trip_fails():
+    x, y = srrv_curve(trip=0.640, end=0.600)
+    with pytest.raises(TruncatedCurve, match="past its trip"):
+        find_trip(x, y, Sweep.planned("srrv", 1.8, max_step=deck.TRIP_STEP), "bl", stopped=True)
+
+
+def test_stopped_flag_on_a_whole_sweep_fails():
+    x, y = srrv_curve(trip=0.640)
+    with pytest.raises(TruncatedCurve, match="stopped early"):
+        find_trip(x, y, Sweep.planned("srrv", 1.8), "bl", stopped=True)
+
+
 def test_too_few_points_fail():
     x = np.linspace(1.8, 0.0, 10)
     with pytest.raises(TruncatedCurve, match="fewer"):

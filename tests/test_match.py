@@ -17,12 +17,14 @@ VDD = 1.62
 
 
 def write_sweep(folder, metric, row, column, side, mode, trip, start_ok=True, other_line=0.002,
-                settling=0.0):
-    """A wrdata file as the bench writes it, with the hold and a 0.5 mV ramp."""
+                settling=0.0, run_on=None, flag=None):
+    """A wrdata file as the bench writes it, with the hold and a 0.5 mV ramp, stopped run_on volts
+    past the trip when given."""
     step = 0.0005
     ramp = np.round(np.arange(step, VDD + step / 2, step), 9)
-    hold = np.round(np.arange(0, deck.HOLD * (1 + 1e-9), deck.OUTPUT_STEP), 12)
-    time = np.concatenate((hold, deck.HOLD + ramp / deck.RAMP_RATE))
+    hold_time = deck.HOLD[metric]
+    hold = np.round(np.arange(0, hold_time * (1 + 1e-9), deck.OUTPUT_STEP), 12)
+    time = np.concatenate((hold, hold_time + ramp / deck.RAMP_RATE))
     if metric == "srrv":
         supply = np.concatenate((np.full_like(hold, VDD), VDD - ramp))
         force = 40e-6 * (0.6 + 0.4 * supply / VDD)
@@ -35,7 +37,7 @@ def write_sweep(folder, metric, row, column, side, mode, trip, start_ok=True, ot
         column_name = "v(vwl)"
     force = np.where(flipped, 2e-8, force)
     # Let the hold end on a current still moving by the given fraction
-    force = force * (1 + settling * np.clip(1 - time / deck.HOLD, 0, None))
+    force = force * (1 + settling * np.clip(1 - time / hold_time, 0, None))
     low = np.where(flipped, VDD, 0.1) if start_ok else np.full_like(supply, VDD)
     high = np.where(flipped, 0.05, VDD) if start_ok else np.full_like(supply, 0.05)
     node = deck.measured_node(side)
@@ -45,6 +47,16 @@ def write_sweep(folder, metric, row, column, side, mode, trip, start_ok=True, ot
     if metric == "wwtv":
         names.append(f"v({deck.line_net('blc' if side == 'bl' else 'bl', column)})")
         table.append(np.full_like(supply, other_line))
+    stopped = run_on is not None
+    names.append("stop_flag")
+    table.append(np.full_like(supply, float(stopped)))
+    if flag is not None:
+        table[-1][len(hold) + 10] = flag
+    if stopped:
+        ramp = supply[len(hold):]
+        kept = ramp >= trip - run_on if metric == "srrv" else ramp <= trip + run_on
+        keep = np.concatenate((np.full(len(hold), True), kept))
+        table = [column[keep] for column in table]
     with open(Path(folder) / deck.curve_name(metric, row, column, side, mode), "w") as out:
         out.write(" " + "  ".join(names) + "\n")
         for values in zip(*table):
@@ -141,6 +153,28 @@ def test_wrong_start_state_fails(tmp_path):
     write_all(tmp_path, "srrv", lambda r, c, s, m: 0.7)
     write_sweep(tmp_path, "srrv", 3, 7, "blc", "tree", 0.7, start_ok=False)
     with pytest.raises(CurveError, match="did not start"):
+        evaluate(tmp_path, "srrv", VDD)
+
+
+@pytest.mark.parametrize("metric", ["srrv", "wwtv"])
+def test_sweeps_stopped_after_the_trip(tmp_path, metric):
+    write_all(tmp_path, metric, lambda r, c, s, m: 1.1)
+    write_sweep(tmp_path, metric, 12, 0, "bl", "tree", 1.1, run_on=0.1)
+    report = evaluate(tmp_path, metric, VDD)
+    assert report.diff_mv <= 1.0
+
+
+def test_stopped_sweep_cut_short_fails(tmp_path):
+    write_all(tmp_path, "wwtv", lambda r, c, s, m: 1.1)
+    write_sweep(tmp_path, "wwtv", 12, 0, "bl", "tree", 1.1, run_on=0.03)
+    with pytest.raises(CurveError, match="past its trip"):
+        evaluate(tmp_path, "wwtv", VDD)
+
+
+def test_mixed_stop_flag_fails(tmp_path):
+    write_all(tmp_path, "srrv", lambda r, c, s, m: 0.7)
+    write_sweep(tmp_path, "srrv", 0, 0, "blc", "direct", 0.7, flag=1.0)
+    with pytest.raises(CurveError, match="stop_flag"):
         evaluate(tmp_path, "srrv", VDD)
 
 

@@ -146,7 +146,9 @@ word-line supply (WWTV) is ramped. For SRRV, a side that does not flip down to 0
 stable side, and the cell's figure is the other side. For WWTV, a side that does not flip up to
 VWL = VDD is a write failure, and the cell is reported as such. A flat, truncated or garbled curve
 is an error. The sweeps ramp at 2000 V/s with a 2 us maximum time step, so a trip point is resolved
-to 4 mV; the solver settings behind that are in the note "Time step of the SRRV and WWTV sweeps".
+to 4 mV. A sweep ends 100 mV after the measured cell flips and marks its file so (`stop_flag`);
+the finder accepts such an early end only with a trip and at least 80 mV of curve after it. The
+solver settings behind this are in the note "Time step of the SRRV and WWTV sweeps".
 
 ## Corners
 
@@ -175,19 +177,18 @@ note "Crossing runs".
 | kelvin | Kelvin loop gain by AC, set point at VDD, cables 100 pF to 1 nF | 5.5 s at tt |
 | vdd_first | power-up with VDD 20 us ahead of VDDH | 4.6 s at tt |
 | bbm | select sequence through the IP with the co-simulated logic, against a reference copy | 60 s at tt |
-| srrv | 16 sweeps of the whole circuit, tree and direct | 83 min at tt with its five samples (about 6 min nominal, 15 min a sample) |
-| wwtv | 16 sweeps of the whole circuit, tree and direct | 35 min at tt with its five samples (about 6 min each) |
-| idle | power-up, pattern write and idle average | 5.1 min at tt |
-| func | power-up, 16 writes, 16 reads, 32 reads through the multiplexer | 8.2 min at tt (a hand run of the sim's deck) |
+| srrv | 16 sweeps of the whole circuit, tree and direct | 6.6 min at tt, 14.1 and 12.6 min for samples 1 and 2, 6.4 min at sf_hot, 8.9 min at ss_cold |
+| wwtv | 16 sweeps of the whole circuit, tree and direct | 5.2 min at tt, 5.3 and 5.6 min for samples 1 and 2, 4.8 min at sf_hot |
+| idle | power-up, pattern write and idle average | 3.9 min at tt (a hand run of the sim's deck) |
+| func | power-up, 16 writes, 16 reads, 32 reads through the multiplexer | 9.5 min at tt (a hand run of the sim's deck) |
 
-Each CPU time is the user and system time of `signoff sim signoff/bleta.toml BENCH --corner tt`
-(with its five mismatch samples where a row asks for them), run on 2026-12-23 on an 8-core
-machine with other whole-circuit runs beside it, and includes signoff's own work for the run.
-A whole `signoff run signoff/bleta.toml` on commit a70a337 took 258 CPU-minutes (15,465 s of
-user and system time, 36 minutes on 8 cores), and `.ci/run` on a clean clone of commit 467e198,
-with an empty HOME, printed 281.7 CPU-minutes and took 38.5 minutes on 8 cores. That is over the
-200 CPU-minutes set for CI, and the item is on the pending list.
-
+The CPU times of the short benches are the user and system time of `signoff sim
+signoff/bleta.toml BENCH --corner tt` on an earlier commit of 2026-12-23, whose benches were the
+same. Those of srrv and wwtv are the run times of each ngspice run of `signoff sim
+signoff/bleta.toml srrv --corner tt --samples 2` and the same for wwtv and for the corners named,
+on this commit, with seven or eight runs at once on an 8-core machine, where each run kept one
+core busy; the idle and func times are `/usr/bin/time` of hand runs of the sims' decks with up to
+six other runs beside them.
 The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
 crosses over at about 35 kHz, -0.2 to 2.4 V and 150 uA compliance with an anti-windup at both
 limits, and 100 pF on each cable. It runs in local sense until a path is made and the sense lead
