@@ -256,8 +256,7 @@ Change                                                 SRRV        WWTV
 settings of commit 7cd327e                             2219        1862
 word-line rise from 10 to 100 us, hold of 130 us       1763
 first 0.6 V of the WWTV ramp at 8000 V/s                           1499
-logic nodes started at their levels, sweep stopped     1478        1024
-100 mV after the flip, solver's own output points
+logic nodes at their levels, stop after the flip       1478        1024
 =====================================================  ==========  ==========
 
 The early stop saves most where a cell trips early in its ramp: every WWTV sweep (trips near
@@ -287,3 +286,26 @@ SRRV ramp's first 0.4 V at 8000 V/s                    1750 iterations against 1
 ``maxord=1``                                           twice the iterations
 =====================================================  ============================================
 
+
+Halving check of the faster sweeps
+----------------------------------
+
+The decks of ``signoff sim signoff/bleta.toml srrv --corner tt --samples 2``, ``... srrv --corner
+sf_hot,ss_cold --samples 0``, ``... wwtv --corner tt --samples 2`` and ``... wwtv --corner
+tt,sf_hot --samples 0`` on commit e677858 were run again by hand with a maximum step of 1 us in
+place of 2 us and nothing else changed. No sweep changed between a trip and no flip. The table
+gives the largest move of a trip point in each run, against the resolution of 4 mV.
+
+======  ===========  ======  ====  ======  ==========  ==========  ====  ========  ========
+Metric  Run          Cell    Side  Mode    Trip, 2 us  Trip, 1 us  Move  diff 2us  diff 1us
+======  ===========  ======  ====  ======  ==========  ==========  ====  ========  ========
+SRRV    tt sample 1  r0c0    BLC   tree    0.2241 V    0.2259 V    1.8   1.653 mV  0.371 mV
+SRRV    tt sample 2  r3c7    BL    direct  1.1858 V    1.1820 V    3.8   3.625 mV  0.628 mV
+SRRV    sf_hot       r12c0   BL    tree    0.1099 V    0.1060 V    3.9   5.950 mV  0.274 mV
+WWTV    tt sample 1  r3c7    BLC   direct  1.1071 V    1.1095 V    2.4   1.970 mV  1.005 mV
+WWTV    tt sample 2  r0c0    BLC   direct  1.1151 V    1.1168 V    1.7   1.647 mV  1.130 mV
+WWTV    sf_hot       r15c15  BLC   tree    0.9392 V    0.9404 V    1.2   1.239 mV  0.932 mV
+======  ===========  ======  ====  ======  ==========  ==========  ====  ========  ========
+
+Every move stays below the 4 mV resolution. The diff figure, the larger of the tree and direct
+errors of two trips, can move by up to twice that, and it fell at the finer step in every run.
