@@ -11,21 +11,28 @@ NAMED_CELLS = ((0, 0), (3, 7), (12, 0), (15, 15))
 MODES = ("tree", "direct")
 
 # The swept supply moves TRIP_STEP per maximum time step, which is the resolution of a trip.
+# SRRV takes 1 us (2 mV): in a mismatch sample at 2 us a measured cell landed in its other state
+# in the same step as a neighbour's flip (the note on the time step of the sweeps). WWTV keeps
+# 2 us (4 mV), since write stress flips no other cell of the row.
 RAMP_RATE = 2000.0
-MAX_STEP = 2e-6
-TRIP_STEP = RAMP_RATE * MAX_STEP
+MAX_STEP = {"srrv": 1e-6, "wwtv": 2e-6}
+TRIP_STEP = {metric: RAMP_RATE * step for metric, step in MAX_STEP.items()}
 OUTPUT_STEP = 1e-3 / RAMP_RATE
 
-# The WWTV ramp covers its first 0.6 V, where the word-line is too low to write any cell, four
-# times faster. The finder refuses a trip found there, since its step is coarser than TRIP_STEP.
+# The ramp covers its first part four times faster: 0.6 V of WWTV, where the word-line is too low
+# to write any cell, and 0.4 V of SRRV, where no cell of any run has flipped (the highest trip
+# seen lies 0.58 V below VDD). The finder refuses a trip found there, since its step is coarser
+# than TRIP_STEP.
 FAST_RATE = 4 * RAMP_RATE
-FAST_SPAN = {"srrv": 0.0, "wwtv": 0.6}
+FAST_SPAN = {"srrv": 0.4, "wwtv": 0.6}
 
-# The SRRV word-line rises slowly during the hold, by at most 44 mV (at 1.98 V) per maximum step
-HOLD = {"srrv": 130e-6, "wwtv": 100e-6}
-FIRST_BREAK = 10e-12
+# The SRRV word-line rises during the hold by at most 44 mV (at 1.98 V) per maximum step, and the
+# hold runs on 30 us after it
+WORD_LINE_STEP = 0.044
 WORD_LINE_START = 10e-6
-WORD_LINE_END = 100e-6
+WORD_LINE_END = round(WORD_LINE_START + round(1.98 / WORD_LINE_STEP) * MAX_STEP["srrv"], 12)
+HOLD = {"srrv": round(WORD_LINE_END + 30e-6, 12), "wwtv": 100e-6}
+FIRST_BREAK = 10e-12
 SRRV_END = 0.0
 
 # A sweep stops this long after the measured cell flips, and its file says so in a stop_flag column
@@ -311,7 +318,7 @@ def sweep_block(metric, selection, alters):
         f"let sweep_end = {stop_expression(metric)}",
         "set sweep_end = $&sweep_end",
         f"stop when {measured} > {opposite}",
-        f"tran {OUTPUT_STEP:g} $&sweep_end 0 {MAX_STEP:g} uic",
+        f"tran {OUTPUT_STEP:g} $&sweep_end 0 {MAX_STEP[metric]:g} uic",
         "let flip_time = time[length(time) - 1]",
         f"if flip_time lt $sweep_end - {END_SLACK:g}",
         f"  let run_to = flip_time + {STOP_DELAY:g}",
@@ -401,12 +408,13 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
         "* VWL starts at 0 V, so no word-line opens while the logic settles from its 0 V start. The",
         "* corner at 10 ps holds the first time step below 1 ps, so the start from the initial",
         "* conditions is a resolved transient. A first step of a few ns left cells flipped or at their",
-        "* metastable point. The SRRV word-line rises from 10 us to 100 us, so that each 2 us step",
+        "* metastable point. The SRRV word-line rises from 10 us to 55 us, so that each 1 us step",
         "* takes it up by 44 mV at most: with 0.45 V steps a measured cell could land in its other",
-        "* state within one step. VWL covers its first 0.6 V in WWTV four times faster than the rest.",
+        "* state within one step. The first 0.4 V of the SRRV ramp and 0.6 V of the WWTV ramp run",
+        "* four times faster than the rest, where no cell flips.",
         "* A sweep ends 50 us (100 mV) after the measured cell flips, since nothing after its trip is",
         "* measured, and its file carries a stop_flag column of 1, so the finder takes the early end",
-        "* as planned. Output points are the solver's own, 4 mV apart at most.",
+        "* as planned. Output points are the solver's own, at most 2 mV (SRRV) or 4 mV (WWTV) apart.",
         f"Vvddc vddc 0 {vddc}",
         f"Vvwl vwl 0 {vwl}",
         "",

@@ -66,7 +66,7 @@ def load_side(folder, metric, row, column, side, mode, vdd, label="schematic"):
         raise CurveError(f"{name}: stop_flag must be 0 or 1 throughout, found {sorted(flags)}")
     stopped = flags == {1.0}
 
-    sweep = Sweep.planned(metric, vdd, srrv_end=deck.SRRV_END, max_step=deck.TRIP_STEP)
+    sweep = Sweep.planned(metric, vdd, srrv_end=deck.SRRV_END, max_step=deck.TRIP_STEP[metric])
     result = find_trip(columns[swept_column(metric)][ramp], columns["force"][ramp], sweep, side, label,
                        stopped=stopped)
     other = float(np.max(columns[other_line][ramp])) if metric == "wwtv" else None

@@ -18,15 +18,19 @@ Settings
 Setting                          Value
 ===============================  ============================================================
 Ramp rate                        2000 V/s, and 8000 V/s over the first 0.6 V of the WWTV ramp,
-                                 where the word-line is too low to write any cell
-Maximum time step                2 us, which is 4 mV of supply and the resolution of a trip
-Output points                    the solver's own time points, at most 4 mV apart on the ramp
-Hold before the ramp             130 us for SRRV, 100 us for WWTV
+                                 where the word-line is too low to write any cell, and over the
+                                 first 0.4 V of the SRRV ramp, where no cell of any run has
+                                 flipped (the highest trip seen lies 0.58 V below VDD)
+Maximum time step                1 us for SRRV (2 mV of supply) and 2 us for WWTV (4 mV), the
+                                 resolution of a trip
+Output points                    the solver's own time points, at most 2 mV (SRRV) or 4 mV
+                                 (WWTV) apart on the ramp below its fast part
+Hold before the ramp             85 us for SRRV, 100 us for WWTV
 Integration                      Gear
 Charge tolerance (``chgtol``)    1e-16 C
 Device bypass                    off, the ngspice default
 First time step                  below 1 ps, set by a corner of the VWL source at 10 ps
-VWL in the SRRV hold             0 V up to 10 us, then a straight rise to VDD at 100 us, at most
+VWL in the SRRV hold             0 V up to 10 us, then a straight rise to VDD at 55 us, at most
                                  44 mV per maximum step
 End of a sweep                   50 us (100 mV) after the measured cell's nodes cross, or the
                                  end of the ramp, with a ``stop_flag`` column in the file
@@ -98,6 +102,54 @@ the same read current (78.2 uA) and cell nodes, and it took 43 s against the 50 
 deck, since the flipped cell had cost the solver more than the 138 extra time points. The
 word-line now rises in a straight line over 90 us within the hold, which keeps each maximum step
 below 45 mV without the breakpoints (see the section on the cost of a sweep).
+
+A neighbour's flip carried into the measured cell
+-------------------------------------------------
+
+The clean-clone CI run of commit e8894d9 failed ``srrv_match_mismatch``: in sample 3 the SRRV sweep
+of r3c7 with '0' on BL through the tree tripped at VDDC = 1.1539 V, while the direct sweep of the
+same cell did not flip down to 0 V, so diff_mv was 1000 mV. A hand copy of that run's deck, with
+the sweep alone and the 16 cells of row 3 saved, showed the same trip at 453.08 us. Neighbour r3c5
+flipped there, and within the same 34 ns step r3c7 went from q 0.363 V, qb 1.156 V to q 0.841 V,
+qb 0.768 V, about its metastable point, and then on to the other state; the step before had been
+a full 2 us one. With a 1 us maximum step and nothing else changed, r3c5 flipped at 454.68 us,
+r3c7 held its state down to 0 V, as by direct probing, and r3c13, the one other cell that
+flipped before 453 us, did so at 427.6 us against 427.9 us.
+
+The transient loop of the ngspice source (its transient analysis routine, read here) backs the
+time off after a rejected step and cuts the step, but keeps the rejected attempt's solution as the
+starting point of Newton's method for the retry. A 2 us attempt across a neighbour's flip can end
+with other cells of the row pulled far from their state, and a cell whose equilibrium lies near
+that point stays there: with steps far longer than a cell's time constants, the metastable point
+is a valid solution of the step equations. The truncation-error test scales its tolerance with the
+charge current, so a fast change that lands smoothly is accepted. This is the mechanism of the
+first failing case, at a smaller supply step: it needs a neighbour that flips within one step, so
+it belongs to SRRV, where the read stress of the row flips other cells, and not to WWTV, where a
+sweep of sample 3 (r0c0, '0' on BL, tree) with its row saved showed only the measured cell
+changing state.
+
+Variants of the failing sweep, each from the same hand deck:
+
+==============================  ==========  ============================================
+Variant                         Iterations  Result
+==============================  ==========  ============================================
+as run, 2 us                    1692        trip at 1.1538 V with r3c5, stopped 50 us on
+1 us                            3548        no flip, r3c5 at 454.68 us
+1.5 us                          3628        no flip
+2 us, ``trtol=1``               4100        no flip
+2 us, ``reltol=5e-4``           3818        no flip
+2 us, ``itl4=4``                1692        as run, to the last digit
+==============================  ==========  ============================================
+
+Every variant that held the state cost about as much as the 1 us step, and the step is the one
+setting that acts on the mechanism, the supply change that one attempted step carries. The SRRV
+sweeps now take 1 us (2 mV of supply). A full sweep that does not flip costs 13 % more iterations
+at 1 us in a mismatch sample (r3c7 BL direct of sample 3: 3338 at 2 us, 3782 at 1 us), where most
+of the cost lies in the neighbours' flips, and 73 % more at tt nominal (r0c0 BL tree: 1478 and
+2564), where it lies in the ramp. Two changes win part of that back: the first 0.4 V of the SRRV
+ramp runs at 8000 V/s, as the WWTV ramp's first 0.6 V does (2223 iterations for the nominal sweep
+with a fast first 0.5 V at 1 us, and the same trip), and the word-line rises in 45 us instead of
+90 us, which keeps 44 mV per maximum step, so the hold ends at 85 us instead of 130 us.
 
 Settings tried
 --------------

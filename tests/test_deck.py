@@ -79,9 +79,11 @@ def test_one_reload_for_the_second_cell_state(metric):
     assert re.findall(r"^\* r\d+c\d+ (bl|blc) ", after, re.MULTILINE) == ["blc"] * 8
 
 
-def test_sweep_step_and_resolution():
-    text = deck.deck("srrv")
-    assert f"tran {deck.OUTPUT_STEP:g} $&sweep_end 0 {deck.MAX_STEP:g} uic" in text
+@pytest.mark.parametrize("metric, step", [("srrv", 1e-6), ("wwtv", 2e-6)])
+def test_sweep_step_and_resolution(metric, step):
+    text = deck.deck(metric)
+    assert deck.MAX_STEP[metric] == step
+    assert text.count(f"tran {deck.OUTPUT_STEP:g} $&sweep_end 0 {step:g} uic") == 16
     assert f"pwl(0 0 {deck.FIRST_BREAK:g} 0 " in text
 
 
@@ -102,10 +104,11 @@ def test_srrv_word_line_rise_is_resolved():
         assert rise[0] == (pytest.approx(deck.WORD_LINE_START), 0)
         assert rise[-1] == (pytest.approx(deck.WORD_LINE_END), pytest.approx(vdd))
         slope = (rise[-1][1] - rise[0][1]) / (rise[-1][0] - rise[0][0])
-        assert slope * deck.MAX_STEP <= 0.045
+        assert slope * deck.MAX_STEP["srrv"] <= 0.045
         assert deck.WORD_LINE_END <= deck.HOLD["srrv"] - 20e-6
-    assert deck.TRIP_STEP == pytest.approx(deck.RAMP_RATE * deck.MAX_STEP)
-    assert deck.TRIP_STEP <= 0.005
+    for metric in ("srrv", "wwtv"):
+        assert deck.TRIP_STEP[metric] == pytest.approx(deck.RAMP_RATE * deck.MAX_STEP[metric])
+        assert deck.TRIP_STEP[metric] <= 0.005
     assert deck.OUTPUT_STEP * deck.RAMP_RATE == pytest.approx(0.001)
 
 

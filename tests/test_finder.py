@@ -60,15 +60,15 @@ def test_drop_at_five_millivolt_steps():
 def test_drop_across_one_time_step(metric):
     # Linearized output spreads a flip over the supply step of one maximum time step
     vdd, trip = 1.8, 1.1234
-    sweep = Sweep.planned(metric, vdd, max_step=deck.TRIP_STEP)
+    sweep = Sweep.planned(metric, vdd, max_step=deck.TRIP_STEP[metric])
     x = np.round(np.arange(sweep.start, sweep.end + sweep.direction * STEP / 2, sweep.direction * STEP), 9)
     before = 50e-6 if metric == "srrv" else 30e-6
-    progress = np.clip((x - trip) * sweep.direction / deck.TRIP_STEP, 0, 1)
+    progress = np.clip((x - trip) * sweep.direction / deck.TRIP_STEP[metric], 0, 1)
     y = before * (1 - 0.95 * progress) + 1e-9 * x
     result = find_trip(x, y, sweep, "bl")
     assert isinstance(result, Trip)
-    assert abs(result.supply - trip) <= deck.TRIP_STEP
-    assert result.margin_mv == pytest.approx((vdd - trip) * 1e3, abs=deck.TRIP_STEP * 1e3)
+    assert abs(result.supply - trip) <= deck.TRIP_STEP[metric]
+    assert result.margin_mv == pytest.approx((vdd - trip) * 1e3, abs=deck.TRIP_STEP[metric] * 1e3)
 
 
 def test_rise_is_not_a_drop():
@@ -109,13 +109,14 @@ def test_truncated_sweep_fails():
 
 
 def test_sweep_stopped_after_its_trip():
-    # The bench runs on for 100 mV, and the finder asks for 80 mV at the bench's 4 mV step
+    # The bench runs on for 100 mV, and the finder asks for 20 of the bench's steps (2 mV in SRRV,
+    # 4 mV in WWTV)
     x, y = srrv_curve(trip=0.640, end=0.540)
-    result = find_trip(x, y, Sweep.planned("srrv", 1.8, max_step=deck.TRIP_STEP), "bl", stopped=True)
+    result = find_trip(x, y, Sweep.planned("srrv", 1.8, max_step=deck.TRIP_STEP["srrv"]), "bl", stopped=True)
     assert result.supply == pytest.approx(0.640, abs=STEP)
     x, y = wwtv_curve(trip=1.230)
     keep = x <= 1.330
-    result = find_trip(x[keep], y[keep], Sweep.planned("wwtv", 1.62, max_step=deck.TRIP_STEP), "blc",
+    result = find_trip(x[keep], y[keep], Sweep.planned("wwtv", 1.62, max_step=deck.TRIP_STEP["wwtv"]), "blc",
                        stopped=True)
     assert result.supply == pytest.approx(1.230, abs=STEP)
 
@@ -127,9 +128,10 @@ def test_stopped_sweep_without_a_trip_fails():
 
 
 def test_stopped_sweep_too_soon_after_its_trip_fails():
-    x, y = srrv_curve(trip=0.640, end=0.600)
+    # 10 of the bench's 2 mV steps after the trip, where the finder asks for 20
+    x, y = srrv_curve(trip=0.640, end=0.620)
     with pytest.raises(TruncatedCurve, match="past its trip"):
-        find_trip(x, y, Sweep.planned("srrv", 1.8, max_step=deck.TRIP_STEP), "bl", stopped=True)
+        find_trip(x, y, Sweep.planned("srrv", 1.8, max_step=deck.TRIP_STEP["srrv"]), "bl", stopped=True)
 
 
 def test_stopped_flag_on_a_whole_sweep_fails():
@@ -168,6 +170,28 @@ def test_coarse_step_at_trip_fails():
     x, y = srrv_curve(step=0.010)
     with pytest.raises(CurveError, match="coarser"):
         find_trip(x, y, Sweep.planned("srrv", 1.8, max_step=0.005), "bl")
+
+
+def test_trip_in_the_fast_part_of_the_srrv_ramp_fails():
+    # The bench ramps the first FAST_SPAN four times faster, so a trip there has a coarse step.
+    # (The fast part of the WWTV ramp lies below any write, where the current is too small to drop.)
+    metric, vdd = "srrv", 1.8
+    sweep = Sweep.planned(metric, vdd, max_step=deck.TRIP_STEP[metric])
+    fine = deck.TRIP_STEP[metric]
+    coarse = fine * deck.FAST_RATE / deck.RAMP_RATE
+    knee = sweep.start + sweep.direction * deck.FAST_SPAN[metric]
+    x = np.round(np.concatenate((np.arange(sweep.start, knee - sweep.direction * fine, sweep.direction * coarse),
+                                 np.arange(knee, sweep.end + sweep.direction * fine / 2,
+                                           sweep.direction * fine))), 9)
+    inside = sweep.start + sweep.direction * deck.FAST_SPAN[metric] / 2
+    below = sweep.start + sweep.direction * (deck.FAST_SPAN[metric] + 0.1)
+    for trip, fails in ((inside, True), (below, False)):
+        y = np.where(x < trip, 3e-6, 40e-6 * (0.6 + 0.4 * x / vdd))
+        if fails:
+            with pytest.raises(CurveError, match="coarser"):
+                find_trip(x, y, sweep, "bl")
+        else:
+            assert find_trip(x, y, sweep, "bl").supply == pytest.approx(trip, abs=fine)
 
 
 def test_bad_side_and_label():

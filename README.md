@@ -145,9 +145,12 @@ The finder looks for the sudden drop in the force current as the cell supply (SR
 word-line supply (WWTV) is ramped. For SRRV, a side that does not flip down to 0 V is the more
 stable side, and the cell's figure is the other side. For WWTV, a side that does not flip up to
 VWL = VDD is a write failure, and the cell is reported as such. A flat, truncated or garbled curve
-is an error. The sweeps ramp at 2000 V/s with a 2 us maximum time step, so a trip point is resolved
-to 4 mV. A sweep ends 100 mV after the measured cell flips and marks its file so (`stop_flag`);
-the finder accepts such an early end only with a trip and at least 80 mV of curve after it. The
+is an error. The sweeps ramp at 2000 V/s, with a 1 us maximum time step for SRRV and 2 us for
+WWTV, so a trip point is resolved to 2 mV (SRRV) or 4 mV (WWTV); the first 0.4 V of the SRRV ramp
+and 0.6 V of the WWTV ramp, where no cell flips, run four times faster, and the finder refuses a
+trip found there. A sweep ends 100 mV after the measured cell flips and marks its file so
+(`stop_flag`); the finder accepts such an early end only with a trip and 20 steps of curve after
+it. The
 solver settings behind this are in the note "Time step of the SRRV and WWTV sweeps".
 
 ## Corners
