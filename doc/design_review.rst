@@ -126,13 +126,18 @@ README's results table unless a row names another run.
        tolerance did not see a cell node of 1 to 3 fC move.
      - blocks ``srrv_match_mismatch``
      - The sweeps integrate with Gear at a charge tolerance of 0.1 fC, ramp at 2000 V/s with a
-       2 us maximum step (4 mV of supply), start from a first step below 1 ps, raise the SRRV
-       word-line 10 us after the start, and change the selection between sweeps with ``alter``,
-       so one run reloads the circuit once. The settings, the failing case and the attempts are
-       in the note on the time step of the SRRV and WWTV sweeps.
-     - rows ``srrv_match_mismatch`` and ``wwtv_match_mismatch``; a halving check (2 us against
-       1 us) on two mismatch samples and sf_hot for both metrics moved no trip point by more than
-       3 mV, below the 4 mV resolution; ``tests/test_deck.py``
+       1 us maximum step for SRRV (2 mV of supply) and 2 us for WWTV (4 mV), start from a first
+       step below 1 ps, raise the SRRV word-line 10 us after the start, and change the selection
+       between sweeps with ``alter``, so one run reloads the circuit once. The SRRV step was 2 us
+       until the clean-clone CI run of commit e8894d9 failed the row in sample 3: a neighbour's
+       flip within one 2 us step carried the measured cell into its other state. The settings,
+       the failing cases and the attempts are in the note on the time step of the SRRV and WWTV
+       sweeps.
+     - rows ``srrv_match_mismatch`` and ``wwtv_match_mismatch``; a halving check of the SRRV
+       step (1 us against 0.5 us) on samples 1 and 3 and sf_hot moved no trip point by more than
+       1.7 mV, below the 2 mV resolution, and one of the WWTV step (2 us against 1 us) on two
+       samples and sf_hot by no more than 2.4 mV, below 4 mV, both in that note;
+       ``tests/test_deck.py``
    * - L2
      - ``make sweep`` on a fresh clone stopped at once with "leaf netlists missing".
      - blocks the README's first command
@@ -163,10 +168,13 @@ README's results table unless a row names another run.
        CI's 120 minutes.
      - blocks CI on small machines
      - func: 100 ns Verilog precision in the bench images, a 5 MHz bench clock and a 100 ns
-       maximum step; idle: write only, a 5 MHz clock; srrv and wwtv: one reload per run. The CI
-       script prints its own CPU total. Not met: ``.ci/run`` on a clean clone of commit 467e198
-       printed 281.7 CPU-minutes, most of it in the SRRV mismatch samples (see the note on the time step of the
-       sweeps); the item is on the pending list.
+       maximum step; idle: write only, a 5 MHz clock stopped after the write; srrv and wwtv: one
+       reload per run, the word-line rise and a fast first part of the ramp within their holds
+       and ramps, each sweep stopped 100 mV after its flip, the logic nodes started at their
+       levels. The CI script prints its own CPU total, also when a step fails. Not met:
+       ``.ci/run`` on a clean clone of commit 425895f printed 246.4 CPU-minutes with four jobs,
+       most of it in the SRRV mismatch samples and func (see the note on the time step of the
+       sweeps); the item is on the pending list with three recorded attempts.
      - the CPU total printed by ``.ci/run``; CPU per bench in the README; pending item
        ``ci_cpu_budget``
    * - L6

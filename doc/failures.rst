@@ -226,3 +226,13 @@ At the first cut's sizes (switch nfets 4.5 by 1 um) the leak bench gave 0.63 nA 
 1.02 nA at sf_hot, over the 0.5 nA stretch row. The off current of the 5 V nfet falls steeply with
 length, so the force nfet went to L = 2 um and the sense nfet to 1 by 2 um; the force nfet was
 widened to keep the path resistance. At 12 by 2 um the bench gives 0.432 nA at ff_hot.
+
+SRRV sweep carried by a neighbour's flip
+----------------------------------------
+
+The clean-clone CI run of commit e8894d9 failed ``srrv_match_mismatch`` with 1000 mV in sample 3:
+r3c7 with '0' on BL tripped at 1.154 V through the tree and did not flip by direct probing. A
+neighbour in row 3 flipped within a 2 us step, and the solver's retry of that step, which starts
+from the rejected attempt, left r3c7 at its metastable point. The SRRV sweeps now take 1 us steps;
+the case, the variants tried and the halving check are in the note on the time step of the SRRV
+and WWTV sweeps.

@@ -361,3 +361,30 @@ WWTV    sf_hot       r15c15  BLC   tree    0.9392 V    0.9404 V    1.2   1.239 m
 
 Every move stays below the 4 mV resolution. The diff figure, the larger of the tree and direct
 errors of two trips, can move by up to twice that, and it fell at the finer step in every run.
+
+The SRRV rows of this table are those of the 2 us step, which sample 3 then failed (see "A
+neighbour's flip carried into the measured cell"); the WWTV rows still hold, since the WWTV deck
+has not changed since.
+
+Halving check of the 1 us SRRV step
+-----------------------------------
+
+The decks of ``signoff sim signoff/bleta.toml srrv --corner tt,ss_cold,ff_hot,fs_cold,sf_hot
+--samples 5`` on commit 425895f (whose figures at the five corners and the five samples at tt are
+those of run F of the README to the last digit; the mismatch runs that the option also started at
+the four other corners were stopped by hand, since the row holds samples at tt only), for samples
+1 and 3 at tt and for sf_hot, were run again by hand with a maximum step of 0.5 us in place of 1 us and nothing else changed.
+Sample 3 holds the case that failed at 2 us. Over the 48 sweeps no sweep changed between a trip
+and no flip. The table gives the largest move of a trip point in each run, against the resolution
+of 2 mV.
+
+======  ===========  ======  ====  ======  ============  ============  ====  =========  ===========
+Metric  Run          Cell    Side  Mode    Trip, 1 us    Trip, 0.5 us  Move  diff 1 us  diff 0.5 us
+======  ===========  ======  ====  ======  ============  ============  ====  =========  ===========
+SRRV    tt sample 1  r15c15  BL    direct  1.1182 V      1.1165 V      1.7   1.083 mV   0.542 mV
+SRRV    tt sample 3  r3c7    BLC   direct  0.1421 V      0.1417 V      0.4   0.502 mV   0.284 mV
+SRRV    sf_hot       r12c0   BL    direct  0.1060 V      0.1065 V      0.5   0.500 mV   0.451 mV
+======  ===========  ======  ====  ======  ============  ============  ====  =========  ===========
+
+The three runs at 0.5 us took 1388, 1186 and 813 s of CPU against about 1000, 1000 and 550 s of
+wall time for the 1 us runs with eight runs at once.

@@ -60,55 +60,50 @@ the level shifter and its switches on their schematics. signoff labels such runs
 since the pad clamps, the sense resistor and the SRAM array and periphery have no layout. Runs, all
 on 2026-12-23:
 
-- A: `signoff run signoff/bleta.toml` on commit a70a337, which ended SIGNOFF OPEN.
+- F: `.ci/run` on a clean clone of commit 425895f, whose `signoff run signoff/bleta.toml` ended
+  SIGNOFF OPEN with only the six rows of the pending list that are not built open; its idle
+  currents at the corners other than tt and its func bit-line extremes are read from the logs of
+  that run's benches.
 - B: `signoff sim signoff/bleta.toml BENCH --corner tt,ss_cold,ff_hot,fs_cold,sf_hot` for leak,
-  rpath, lshift, verr, ierr, cload, kelvin and vdd_first on the circuit of this commit, where A
-  judges only one corner.
-- C: the func decks of `signoff sim signoff/bleta.toml func` on this commit (ff_hot and sf_hot
-  from the sim itself, tt, ss_cold and fs_cold run again from its decks by hand after the
-  machine's memory ran out during the sim).
-- D: `signoff sim signoff/bleta.toml srrv` on this commit, at tt with its five samples and at the
-  other four corners.
-
-The circuit of this commit differs from A's in the bench sequence of func (a longer first local
-sense) and the SRRV word-line rise (40 corners); figures of the other benches are A's or B's.
+  rpath and lshift on commit 467e198, whose circuit and benches for these rows are those of this
+  commit, where F judges only one corner.
 
 | row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | run |
 |---|---|---|---|---|---|---|---|
-| function: read errors through the periphery and the multiplexer | 0 | 0 | 0 | 0 | 0 | 0 | C |
+| function: read errors through the periphery and the multiplexer | 0 | 0 | 0 | 0 | 0 | 0 | F |
 | off leakage into the selected path (leak) | 2 nA at ff_hot | 0.029 nA | 0.0073 nA | 0.432 nA | 0.089 nA | 0.629 nA | B |
-| the same, stretch | 0.5 nA at ff_hot | | | 0.432 nA | | | A |
-| bit-line voltage error at 50 uA (verr) | 2 mV | 0.0032 | 0.0037 | 0.0036 | 0.0025 | 0.0058 | A |
-| current error, 1 to 100 uA (ierr) | 1 % | 0.0093 | 0.0091 | 0.043 | 0.0083 | 0.072 | A |
+| the same, stretch | 0.5 nA at ff_hot |  |  | 0.432 nA |  |  | F |
+| bit-line voltage error at 50 uA (verr) | 2 mV | 0.0032 | 0.0037 | 0.0036 | 0.0025 | 0.0058 | F |
+| current error, 1 to 100 uA (ierr) | 1 % | 0.0093 | 0.0091 | 0.0428 | 0.0083 | 0.0716 | F |
 | force-path resistance, 0 to 1.98 V (rpath) | 3 kOhm at ss_cold | 1.42 | 1.76 | 1.46 | 1.03 | 2.37 | B |
 | the same at 85 C and VDD 1.98 V, project row | 3 kOhm at ss_cold | 1.84 | 2.58 | 1.46 | 1.54 | 2.37 | B |
-| SRRV tree against direct (srrv) | 10 mV | 2 | 4 | 2 | 1 | 5 | D |
-| SRRV tree against direct, five mismatch samples | 10 mV at tt | 1 to 3 | | | | | D |
-| WWTV tree against direct (wwtv) | 10 mV | 1 | 1 | 3 | 0 | 3 | A |
-| WWTV tree against direct, five mismatch samples | 10 mV at tt | 1 to 3 | | | | | A |
-| smallest conducted resistance between old and new path (bbm) | 1 MOhm | 5.19 | 5.69 | 5.60 | 3.90 | 7.71 | A |
-| idle current, all supplies (idle) | 200 nA at tt | 1.96 nA | 0.76 nA | 75.0 nA | 0.81 nA | 63.9 nA | A |
-| added bit-line load, stretch (cload) | 30 fF | 13.5 | 13.0 | 16.1 | 13.1 | 16.8 | A |
+| SRRV tree against direct (srrv) | 10 mV | 2.6 | 2.5 | 1.8 | 2.1 | 0.5 | F |
+| SRRV tree against direct, five mismatch samples | 10 mV at tt | 0.5 to 1.8 |  |  |  |  | F |
+| WWTV tree against direct (wwtv) | 10 mV | 1.6 | 0.5 | 2.8 | 1.3 | 1.2 | F |
+| WWTV tree against direct, five mismatch samples | 10 mV at tt | 1.1 to 3.0 |  |  |  |  | F |
+| smallest conducted resistance between old and new path (bbm) | 1 MOhm | 5.19 | 5.69 | 5.60 | 3.90 | 7.71 | F |
+| idle current, all supplies (idle) | 200 nA at tt | 1.96 nA | 0.765 nA | 75.0 nA | 0.808 nA | 63.9 nA | F |
+| added bit-line load, stretch (cload) | 30 fF | 13.5 | 13.0 | 16.1 | 13.1 | 16.8 | F |
 | level-shifter pull-down margin (lshift), schematic | 2 at fs_cold | 23.1 | 20.1 | 25.1 | 11.2 | 28.7 | B |
 | switch turn-off (lshift), schematic | 100 ns at sf_hot | 4.4 ns | 5.3 ns | 4.1 ns | 4.8 ns | 5.4 ns | B |
-| Kelvin loop phase margin, 100 pF cables, set point VDD (kelvin) | 45 deg | 62.3 | 60.1 | 62.3 | 66.7 | 56.5 | A |
-| complementary bit-line in write stress (wwtv) | 5 mV | 2.81 | 1.78 | 4.42 | 2.27 | 2.20 | A |
-| named cells that cannot be written (wwtv) | 0 | 0 | 0 | 0 | 0 | 0 | A |
-| named cells with no SRRV flip (srrv) | 0 | 0 | 0 | 0 | 0 | 0 | D |
-| shifters on after VDD leads VDDH (vdd_first) | 0 | 0 | 0 | 0 | 0 | 0 | A |
-| switches on after reset (func) | 0 | 0 | 0 | 0 | 0 | 0 | C |
-| FORCE away from the set point with no path made (func) | 200 mV | 54.1 | 48.7 | 59.5 | 48.7 | 48.7 | C |
-| bit-lines outside -0.1 V to VDD + 0.1 V (func) | 0 | 0 | 0 | 0 | 0 | 0 | C |
-| highest and lowest bit-line in func, for the row above | | 1.853, -0.035 V | 1.674, -0.038 V | 2.034, -0.036 V | 1.678, -0.024 V | 1.660, -0.042 V | C |
-| cells without a full level at idle (idle) | 0 | 0 | 0 | 0 | 0 | 0 | A |
+| Kelvin loop phase margin, 100 pF cables, set point VDD (kelvin) | 45 deg | 62.3 | 60.1 | 62.3 | 66.7 | 56.5 | F |
+| complementary bit-line in write stress (wwtv) | 5 mV | 2.81 | 1.78 | 4.42 | 2.27 | 2.20 | F |
+| named cells that cannot be written (wwtv) | 0 | 0 | 0 | 0 | 0 | 0 | F |
+| named cells with no SRRV flip (srrv) | 0 | 0 | 0 | 0 | 0 | 0 | F |
+| shifters on after VDD leads VDDH (vdd_first) | 0 | 0 | 0 | 0 | 0 | 0 | F |
+| switches on after reset (func) | 0 | 0 | 0 | 0 | 0 | 0 | F |
+| FORCE away from the set point with no path made (func) | 200 mV | 54.1 | 48.7 | 59.5 | 48.7 | 48.7 | F |
+| bit-lines outside -0.1 V to VDD + 0.1 V (func) | 0 | 0 | 0 | 0 | 0 | 0 | F |
+| highest and lowest bit-line in func, for the row above |  | 1.853, -0.035 V | 1.674, -0.038 V | 2.034, -0.036 V | 1.678, -0.024 V | 1.660, -0.042 V | F |
+| cells without a full level at idle (idle) | 0 | 0 | 0 | 0 | 0 | 0 | F |
 
-The drawn slice alone (`signoff run signoff/slice.toml`, SIGNOFF PASS): DRC clean, LVS match
+The drawn slice alone (`signoff run signoff/slice.toml` in run F, SIGNOFF PASS): DRC clean, LVS match
 (92 devices, 22 ports), 3936 um2, force-path resistance 1.82 kOhm at ss_cold with resistance and
 capacitance extracted, both planted layout faults caught by LVS.
 
-SRRV margins (VDD minus the flip supply) through the tree, run D: 1698.5 mV at tt, 586.5 mV at
-ss_cold, 1786.5 mV at ff_hot, 602.5 mV at fs_cold and 1510.5 mV at sf_hot; WWTV margins, run A,
-696.5, 592.5, 774.5, 525.5 and 680.5 mV. The largest sense cable that keeps 45 degrees of margin is
+SRRV margins (VDD minus the flip supply) through the tree, run F: 1697.1 mV at tt, 589.0 mV at
+ss_cold, 1787.1 mV at ff_hot, 601.0 mV at fs_cold and 1513.5 mV at sf_hot; WWTV margins, run F,
+695.6, 592.7, 774.1, 524.7 and 679.6 mV. The largest sense cable that keeps 45 degrees of margin is
 200 pF at tt, ss_cold and ff_hot, 300 pF at fs_cold and 150 pF at sf_hot (run B). The crossings of
 the corners' ranges are in the note "Crossing runs".
 
@@ -180,18 +175,23 @@ note "Crossing runs".
 | kelvin | Kelvin loop gain by AC, set point at VDD, cables 100 pF to 1 nF | 5.5 s at tt |
 | vdd_first | power-up with VDD 20 us ahead of VDDH | 4.6 s at tt |
 | bbm | select sequence through the IP with the co-simulated logic, against a reference copy | 60 s at tt |
-| srrv | 16 sweeps of the whole circuit, tree and direct | 6.6 min at tt, 14.1 and 12.6 min for samples 1 and 2, 6.4 min at sf_hot, 8.9 min at ss_cold |
-| wwtv | 16 sweeps of the whole circuit, tree and direct | 5.2 min at tt, 5.3 and 5.6 min for samples 1 and 2, 4.8 min at sf_hot |
-| idle | power-up, pattern write and idle average | 3.9 min at tt (a hand run of the sim's deck) |
-| func | power-up, 16 writes, 16 reads, 32 reads through the multiplexer | 9.5 min at tt (a hand run of the sim's deck) |
+| srrv | 16 sweeps of the whole circuit, tree and direct | 9.5 min at tt, 12.9 to 15.0 min for each of the five samples, 7.8 to 8.8 min at the other corners |
+| wwtv | 16 sweeps of the whole circuit, tree and direct | 4.9 min at tt, 4.5 to 5.1 min for each sample, 4.4 to 5.6 min at the other corners |
+| idle | power-up, pattern write and idle average | 3.5 min at tt |
+| func | power-up, 16 writes, 16 reads, 32 reads through the multiplexer | 10.8 min at tt |
 
 The CPU times of the short benches are the user and system time of `signoff sim
 signoff/bleta.toml BENCH --corner tt` on an earlier commit of 2026-12-23, whose benches were the
-same. Those of srrv and wwtv are the run times of each ngspice run of `signoff sim
-signoff/bleta.toml srrv --corner tt --samples 2` and the same for wwtv and for the corners named,
-on this commit, with seven or eight runs at once on an 8-core machine, where each run kept one
-core busy; the idle and func times are `/usr/bin/time` of hand runs of the sims' decks with up to
-six other runs beside them.
+same. Those of srrv, wwtv, idle and func are the run times of each ngspice run in run F, from its
+deck's writing to its last output file, with four runs at once on an 8-core machine, where each
+run kept one core busy. In the whole of run F srrv took about 114 CPU-minutes, func 52, wwtv 50,
+idle 18 and the rest 9, and `.ci/run` printed 246.4 CPU-minutes in all (66 minutes on 8 cores),
+over the 200 set for CI: the item `ci_cpu_budget` of the pending list gives the attempts. Run F
+had four jobs because other runs held memory when it started; `.ci/run` takes as many as memory
+and cores allow. The clean-clone run of commit e8894d9, with eight runs at once and the 2 us SRRV
+step, took 269.4 CPU-minutes by the shell's time, and there the wwtv, func and idle decks, the
+same in both runs, took 18 to 25 % more run time than in run F (at tt 6.1 against 4.9, 12.8
+against 10.8 and 4.3 against 3.5 minutes), so run F's total would be higher with eight jobs.
 The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
 crosses over at about 35 kHz, -0.2 to 2.4 V and 150 uA compliance with an anti-windup at both
 limits, and 100 pF on each cable. It runs in local sense until a path is made and the sense lead
