@@ -117,13 +117,6 @@ def test_figures_give_each_cell(tmp_path):
             assert float(line.split("=")[1]) == pytest.approx(320.0, abs=1.0)
 
 
-def test_unsettled_hold_fails(tmp_path):
-    write_all(tmp_path, "srrv", lambda r, c, s, m: 0.7)
-    write_sweep(tmp_path, "srrv", 0, 0, "bl", "direct", 0.7, settling=0.5)
-    with pytest.raises(CurveError, match="still moves"):
-        evaluate(tmp_path, "srrv", VDD)
-
-
 def test_wwtv_write_failure_both_agree(tmp_path):
     def trips(row, column, side, mode):
         if (row, column) == (12, 0) and side == "blc":
@@ -149,13 +142,6 @@ def test_wwtv_disagreement_is_large(tmp_path):
     assert report.diff_mv == DISAGREEMENT_MV
 
 
-def test_wrong_start_state_fails(tmp_path):
-    write_all(tmp_path, "srrv", lambda r, c, s, m: 0.7)
-    write_sweep(tmp_path, "srrv", 3, 7, "blc", "tree", 0.7, start_ok=False)
-    with pytest.raises(CurveError, match="did not start"):
-        evaluate(tmp_path, "srrv", VDD)
-
-
 @pytest.mark.parametrize("metric", ["srrv", "wwtv"])
 def test_sweeps_stopped_after_the_trip(tmp_path, metric):
     write_all(tmp_path, metric, lambda r, c, s, m: 1.1)
@@ -164,18 +150,6 @@ def test_sweeps_stopped_after_the_trip(tmp_path, metric):
     assert report.diff_mv <= 1.0
 
 
-def test_stopped_sweep_cut_short_fails(tmp_path):
-    write_all(tmp_path, "wwtv", lambda r, c, s, m: 1.1)
-    write_sweep(tmp_path, "wwtv", 12, 0, "bl", "tree", 1.1, run_on=0.03)
-    with pytest.raises(CurveError, match="past its trip"):
-        evaluate(tmp_path, "wwtv", VDD)
-
-
-def test_mixed_stop_flag_fails(tmp_path):
-    write_all(tmp_path, "srrv", lambda r, c, s, m: 0.7)
-    write_sweep(tmp_path, "srrv", 0, 0, "blc", "direct", 0.7, flag=1.0)
-    with pytest.raises(CurveError, match="stop_flag"):
-        evaluate(tmp_path, "srrv", VDD)
 
 
 def post(tmp_path, metric):
@@ -200,3 +174,18 @@ def test_post_script_fails_on_missing_curve(tmp_path):
     assert result.returncode != 0
     assert "not found" in result.stderr
     assert result.stdout == ""
+
+
+# One bad sweep among good ones: the hold still moving, a cell that starts in the wrong state, a
+# sweep stopped too soon after its trip, and a stop_flag column that changes within a file
+@pytest.mark.parametrize("metric, trip, place, bad, match", [
+    ("srrv", 0.7, (0, 0, "bl", "direct"), {"settling": 0.5}, "still moves"),
+    ("srrv", 0.7, (3, 7, "blc", "tree"), {"start_ok": False}, "did not start"),
+    ("wwtv", 1.1, (12, 0, "bl", "tree"), {"run_on": 0.03}, "past its trip"),
+    ("srrv", 0.7, (0, 0, "blc", "direct"), {"flag": 1.0}, "stop_flag"),
+], ids=["unsettled_hold", "wrong_start_state", "stopped_sweep_cut_short", "mixed_stop_flag"])
+def test_bad_sweep_fails(tmp_path, metric, trip, place, bad, match):
+    write_all(tmp_path, metric, lambda r, c, s, m: trip)
+    write_sweep(tmp_path, metric, *place, trip, **bad)
+    with pytest.raises(CurveError, match=match):
+        evaluate(tmp_path, metric, VDD)
