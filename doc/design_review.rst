@@ -172,9 +172,10 @@ README's results table unless a row names another run.
        reload per run, the word-line rise and a fast first part of the ramp within their holds
        and ramps, each sweep stopped 100 mV after its flip, the logic nodes started at their
        levels. The CI script prints its own CPU total, also when a step fails. Not met:
-       ``.ci/run`` on a clean clone of commit 425895f printed 246.4 CPU-minutes with four jobs,
-       most of it in the SRRV mismatch samples and func (see the note on the time step of the
-       sweeps); the item is on the pending list with three recorded attempts.
+       ``.ci/run`` on a clean clone of commit f4e6fc5 printed 272.5 CPU-minutes with eight jobs
+       (246.4 on commit 425895f with four), most of it in the SRRV mismatch samples and func (see
+       the note on the time step of the sweeps); the item is on the pending list with three
+       recorded attempts.
      - the CPU total printed by ``.ci/run``; CPU per bench in the README; pending item
        ``ci_cpu_budget``
    * - L6

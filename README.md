@@ -60,10 +60,11 @@ the level shifter and its switches on their schematics. signoff labels such runs
 since the pad clamps, the sense resistor and the SRAM array and periphery have no layout. Runs, all
 on 2026-12-23:
 
-- F: `.ci/run` on a clean clone of commit 425895f, whose `signoff run signoff/bleta.toml` ended
+- F: `.ci/run` on a clean clone of commit f4e6fc5, whose `signoff run signoff/bleta.toml` ended
   SIGNOFF OPEN with only the six rows of the pending list that are not built open; its idle
   currents at the corners other than tt and its func bit-line extremes are read from the logs of
-  that run's benches.
+  that run's benches. The same on commit 425895f, whose circuit and benches are those of f4e6fc5,
+  gave every figure the same to the last digit.
 - B: `signoff sim signoff/bleta.toml BENCH --corner tt,ss_cold,ff_hot,fs_cold,sf_hot` for leak,
   rpath and lshift on commit 467e198, whose circuit and benches for these rows are those of this
   commit, where F judges only one corner.
@@ -175,23 +176,20 @@ note "Crossing runs".
 | kelvin | Kelvin loop gain by AC, set point at VDD, cables 100 pF to 1 nF | 5.5 s at tt |
 | vdd_first | power-up with VDD 20 us ahead of VDDH | 4.6 s at tt |
 | bbm | select sequence through the IP with the co-simulated logic, against a reference copy | 60 s at tt |
-| srrv | 16 sweeps of the whole circuit, tree and direct | 9.5 min at tt, 12.9 to 15.0 min for each of the five samples, 7.8 to 8.8 min at the other corners |
-| wwtv | 16 sweeps of the whole circuit, tree and direct | 4.9 min at tt, 4.5 to 5.1 min for each sample, 4.4 to 5.6 min at the other corners |
-| idle | power-up, pattern write and idle average | 3.5 min at tt |
-| func | power-up, 16 writes, 16 reads, 32 reads through the multiplexer | 10.8 min at tt |
+| srrv | 16 sweeps of the whole circuit, tree and direct | 9.7 min at tt, 16.2 to 17.1 min for each of the five samples, 8.4 to 9.3 min at the other corners |
+| wwtv | 16 sweeps of the whole circuit, tree and direct | 5.0 min at tt, 5.2 to 6.4 min for each sample, 4.6 to 6.0 min at the other corners |
+| idle | power-up, pattern write and idle average | 4.1 min at tt |
+| func | power-up, 16 writes, 16 reads, 32 reads through the multiplexer | 9.9 min at tt |
 
 The CPU times of the short benches are the user and system time of `signoff sim
 signoff/bleta.toml BENCH --corner tt` on an earlier commit of 2026-12-23, whose benches were the
 same. Those of srrv, wwtv, idle and func are the run times of each ngspice run in run F, from its
-deck's writing to its last output file, with four runs at once on an 8-core machine, where each
-run kept one core busy. In the whole of run F srrv took about 114 CPU-minutes, func 52, wwtv 50,
-idle 18 and the rest 9, and `.ci/run` printed 246.4 CPU-minutes in all (66 minutes on 8 cores),
-over the 200 set for CI: the item `ci_cpu_budget` of the pending list gives the attempts. Run F
-had four jobs because other runs held memory when it started; `.ci/run` takes as many as memory
-and cores allow. The clean-clone run of commit e8894d9, with eight runs at once and the 2 us SRRV
-step, took 269.4 CPU-minutes by the shell's time, and there the wwtv, func and idle decks, the
-same in both runs, took 18 to 25 % more run time than in run F (at tt 6.1 against 4.9, 12.8
-against 10.8 and 4.3 against 3.5 minutes), so run F's total would be higher with eight jobs.
+deck's writing to its last output file, with eight runs at once on an 8-core machine, where each
+run kept one core busy. In the whole of run F srrv took about 129 CPU-minutes, wwtv 56, func 51,
+idle 19 and the other benches 11, and `.ci/run` printed 272.5 CPU-minutes in all (37 minutes on 8 cores),
+over the 200 set for CI: the item `ci_cpu_budget` of the pending list gives the attempts. The
+same on commit 425895f printed 246.4 CPU-minutes with four jobs, the number that memory allowed
+while up to five other whole-circuit runs of this work ran beside it.
 The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
 crosses over at about 35 kHz, -0.2 to 2.4 V and 150 uA compliance with an anti-windup at both
 limits, and 100 pF on each cable. It runs in local sense until a path is made and the sense lead
