@@ -100,7 +100,8 @@ def command_sweep(args):
     for needed in ("spice/bleta_top.spice", "benches/lib/smu.spice"):
         if not (root / needed).is_file():
             raise UsageError(f"{root / needed} not found")
-    body = deck.deck(args.metric, cells=((row, column),), sides=sides, modes=("tree",))
+    # make sweep runs on the schematic slice
+    body = deck.deck(args.metric, cells=((row, column),), sides=sides, modes=("tree",), view="schematic")
     text = standalone(body, corner, root)
 
     # Write the deck

@@ -20,14 +20,15 @@ TRIP_STEP = {metric: RAMP_RATE * step for metric, step in MAX_STEP.items()}
 OUTPUT_STEP = 1e-3 / RAMP_RATE
 
 # The ramp covers its first part four times faster: 0.6 V of WWTV, where the word-line is too low
-# to write any cell, and 0.4 V of SRRV, where no cell of any run has flipped (the highest trip
-# seen lies 0.58 V below VDD). The finder refuses a trip found there, since its step is coarser
-# than TRIP_STEP.
+# to write any cell, and 0.4 V of SRRV, where no cell of any run has flipped (the smallest SRRV
+# margin seen is 586 mV, at ss_cold in the clean-clone CI run of commit e8894d9). The finder
+# refuses a trip found there, since its step is coarser than TRIP_STEP.
 FAST_RATE = 4 * RAMP_RATE
 FAST_SPAN = {"srrv": 0.4, "wwtv": 0.6}
 
 # The SRRV word-line rises during the hold by at most 44 mV (at 1.98 V) per maximum step, and the
-# hold runs on 30 us after it
+# hold runs on 30 us after it, about seven time constants of the bench SMU loop (4.5 us), so the
+# read current has settled when the ramp starts (match.py checks it)
 WORD_LINE_STEP = 0.044
 WORD_LINE_START = 10e-6
 WORD_LINE_END = round(WORD_LINE_START + round(1.98 / WORD_LINE_STEP) * MAX_STEP["srrv"], 12)
@@ -197,13 +198,26 @@ def state_lines(named, modes):
     return lines
 
 
-def start_lines(levels):
+# Views of mux_slice a deck can run on: signoff's benches take the extracted slice, whose nets are
+# flat (xls0_in_b), and make sweep the schematic one, where the level shifter is a subcircuit
+# (xls0.in_b). ngspice refuses a deck whose .ic names a node that does not exist.
+SLICE_VIEWS = ("extracted", "schematic")
+
+
+def shifter_input(view, index):
+    """Net name, within one mux_slice, of the inverted input of level shifter index."""
+    if view not in SLICE_VIEWS:
+        raise DeckError(f"unknown slice view {view!r}; valid: {', '.join(SLICE_VIEWS)}")
+    return f"xls{index}_in_b" if view == "extracted" else f"xls{index}.in_b"
+
+
+def start_lines(levels, view="extracted"):
     """Initial conditions of the logic nodes at the levels of the netlist's sources.
 
     With every logic node at its level, the start from uic settles in about a third of the
     iterations. A sweep whose levels differ after alter starts those few nodes from the wrong
-    level, which the solver resolves like any other start. The level-shifter inputs carry the
-    names of the extracted slice, so a run on the schematic slice does without those lines.
+    level, which the solver resolves like any other start. The level-shifter inputs are named as
+    in the slice view the deck runs on.
     """
     nodes = {}
     for port, high in levels.items():
@@ -220,10 +234,13 @@ def start_lines(levels):
             nodes[f"v({prefix}.on{index})"] = "{vddh}"
         else:
             nodes[f"v({prefix}.on_b{index})"] = "{vddh}"
-            nodes[f"v({prefix}.xls{index}_in_b)"] = "{vdd}"
+            nodes[f"v({prefix}.{shifter_input(view, index)})"] = "{vdd}"
 
-    # Group buses: a made path holds them at the line's VDD, the off switches of the other groups
-    # at levels read from a settled run at tt, scaled with VDD
+    # Group buses: a made path holds them at the line's VDD. Between the off switches of the other
+    # groups a bus floats and drifts over milliseconds (at tt from 0 V: force 0.44 V and sense
+    # 0.99 V after 1 ms; from these starts: 0.25 to 0.31 V and 0.50 to 0.60 V at the end of the
+    # SRRV hold, in hand runs of the deck of run F of the README), so no level is settled within a
+    # sweep, and these are start guesses within that drift, scaled with VDD
     for group in range(4):
         made = levels[f"sel2_{group}"]
         nodes[f"v(xtop.xmux.xg{group}.force_group)"] = "{vdd}" if made else "{vdd*0.15}"
@@ -231,7 +248,9 @@ def start_lines(levels):
     nodes["v(xtop.xmux.sense_bus)"] = "{vdd}"
 
     # Periphery: sense amplifiers off and precharged, drivers idle, and the stack nodes between
-    # off transistors at levels read from a settled run at tt
+    # off transistors near their levels: at tt they settle within the hold to 0.79 VDD (sense amp
+    # tail) and 0.83 VDD (write driver tail) from these starts and from 0 V alike (the same hand
+    # runs); a start a few percent off costs the solver only the first steps
     for column in range(COLUMNS):
         if not levels["sae"]:
             for node in ("input_bl", "input_blc", "latch_bl", "latch_blc"):
@@ -352,8 +371,9 @@ def bench(metric):
     return f"{title}\n{note}\n{rest}"
 
 
-def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
-    """Deck body for signoff: no models, no vdd or vddh, includes through $ROOT."""
+def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES, view="extracted"):
+    """Deck body for signoff: no models, no vdd or vddh, includes through $ROOT. view is the
+    mux_slice view the deck runs on (SLICE_VIEWS)."""
     check_metric(metric)
     for side in sides:
         check_side(side)
@@ -449,7 +469,7 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES):
         *state_lines(set(cells), modes),
         "",
         "* logic nodes at their levels, so the start settles quickly",
-        *start_lines(netlist_levels),
+        *start_lines(netlist_levels, view),
         "",
         ".control",
         "set wr_singlescale",

@@ -20,7 +20,9 @@ FLAT_RELATIVE = 1e-3
 MIN_POINTS = 20
 END_TOLERANCE = 1e-4
 
-# A sweep stopped after its cell flipped must run on this many step spans past the trip
+# A sweep stopped after its cell flipped must run on this many step spans past the trip. The
+# bench runs on for 100 mV, 50 SRRV or 25 WWTV spans; 20 still shows the curve flat after the
+# drop, and a file cut sooner is refused.
 STOPPED_SPANS = 20
 
 

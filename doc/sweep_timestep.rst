@@ -20,7 +20,8 @@ Setting                          Value
 Ramp rate                        2000 V/s, and 8000 V/s over the first 0.6 V of the WWTV ramp,
                                  where the word-line is too low to write any cell, and over the
                                  first 0.4 V of the SRRV ramp, where no cell of any run has
-                                 flipped (the highest trip seen lies 0.58 V below VDD)
+                                 flipped (the smallest SRRV margin seen is 586 mV, at ss_cold
+                                 in the clean-clone CI run of commit e8894d9)
 Maximum time step                1 us for SRRV (2 mV of supply) and 2 us for WWTV (4 mV), the
                                  resolution of a trip
 Output points                    the solver's own time points, at most 2 mV (SRRV) or 4 mV
@@ -319,8 +320,12 @@ for 50 us. The finder takes an early end only from a file whose ``stop_flag`` co
 then only with a trip and at least 80 mV of curve after it. Without ``linearize`` the output
 points are the solver's, which moved the trips of the named cells by at most 0.5 mV in the two
 sweeps compared. The logic-node starting levels are written by ``bleta/deck.py`` from the sources'
-levels, with the group buses and the stack nodes between off transistors at fractions of VDD read
-from a settled run at tt. A node that a sweep's ``alter`` sets to another level starts wrong and
+levels, and the group buses and the stack nodes between off transistors start at fractions of VDD.
+Hand runs of the SRRV deck of run F at tt, to the end of the hold and to 1 ms, showed what these
+are: the stack nodes settle within the hold to 0.79 VDD (sense amplifier tail, start 0.76 VDD) and
+0.83 VDD (write driver tail, start 0.78 VDD) from these starts and from 0 V alike, and the buses
+of the unselected groups float between off switches and drift over milliseconds (from 0 V, 0.44 V
+and 0.99 V after 1 ms), so their starts are guesses that no sweep settles. A node that a sweep's ``alter`` sets to another level starts wrong and
 settles as before, and the names of the level-shifter inputs are those of the extracted slice.
 
 Not kept, with the reason:

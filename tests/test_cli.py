@@ -91,3 +91,25 @@ def test_make_leaves_no_stale_result(tmp_path):
     assert "unknown side" in result.stderr
     assert (earlier / "result.txt").read_text().startswith("r3c7")
     assert sorted(path.name for path in (tmp_path / "build" / "sweep").iterdir()) == [earlier.name]
+
+
+@pytest.mark.parametrize("metric", ["srrv", "wwtv"])
+def test_sweep_deck_loads_in_ngspice(tmp_path, metric):
+    # make sweep runs on the schematic slice; every initial condition of its deck must name a node
+    # of that netlist, or ngspice stops at the .ic line (a fresh-clone make sweep once did)
+    from bleta import cli, corners, deck
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice not found on PATH"
+    if not (ROOT / "build" / "netlist" / "mux_slice.spice").is_file():
+        pytest.fail("build/netlist is missing: run make netlist first (make test does)")
+    body = deck.deck(metric, cells=((3, 7),), modes=("tree",), view="schematic")
+    text = cli.standalone(body, corners.resolve("tt", None), ROOT)
+    head, _ = text.split(".control\n", 1)
+    (tmp_path / "run.sp").write_text(head + ".control\nquit\n.endc\n.end\n")
+    corners.write_spiceinit(tmp_path, ROOT)
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    log = result.stdout + result.stderr
+    assert "non-existent node" not in log
+    assert not [line for line in log.splitlines() if line.strip().startswith("Error")], log[-2000:]
+    assert "v(xtop.xmux.xg0.xls0.in_b)=" in text
