@@ -143,7 +143,9 @@ README's results table unless a row names another run.
      - blocks the README's first command
      - ``make sweep`` and ``make leak`` depend on the netlists they use.
      - ``tests/test_fresh_clone.py`` runs ``make -n sweep`` and ``make -n leak`` on a copy of the
-       tracked files; it fails on the Makefile of the first cut
+       tracked files; it fails on the Makefile of the first cut. The start conditions of commit
+       e677858 broke ``make sweep`` again (see the design failure notes); ``tests/test_cli.py``
+       now loads the sweep deck in ngspice
    * - L3
      - The leak bench summed signed currents at two biases only, so clamp and switch currents
        could cancel at a bias it did not run.

@@ -236,3 +236,18 @@ neighbour in row 3 flipped within a 2 us step, and the solver's retry of that st
 from the rejected attempt, left r3c7 at its metastable point. The SRRV sweeps now take 1 us steps;
 the case, the variants tried and the halving check are in the note on the time step of the SRRV
 and WWTV sweeps.
+
+make sweep stopped at the start conditions
+------------------------------------------
+
+The start conditions of commit e677858 named the level-shifter inputs as the extracted slice
+flattens them (``xls0_in_b``). signoff's benches run on the extracted slice and loaded them, but
+``make sweep`` runs on the schematic slice, where the input is ``xls0.in_b`` inside the shifter's
+subcircuit, and ngspice stopped at the ``.ic`` line: the README's first command failed on a fresh
+clone from e677858 to f4e6fc5 (found by running it on a clone of 251f90a). The deck writer now
+names the node for the slice view it writes for, the signoff benches are unchanged, and a pytest
+case loads the ``make sweep`` deck in ngspice and fails on any initial condition of a missing node.
+The CI of those commits did not catch it: its fresh-clone test ran ``make -n`` only.
+After the fix, ``make sweep`` on a fresh clone of commit 7352e00 with an empty HOME gave
+1697.8 mV for r3c7 at tt in 60 s, and ``make sweep METRIC=srrv CELL=r3c7 CORNER=ss TEMP=0``
+gave 591.6 mV.
