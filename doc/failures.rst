@@ -87,7 +87,11 @@ sf_hot, on the final bench sequence, the halved step gave the same counts, a FOR
 48.658 against 48.653 mV, and a highest bit-line of 1.6599 V at both steps (lowest -0.040 against
 -0.042 V); it took 636 s against 509 s. The idle bench, whose figures rest on the written cells,
 gave the same at ff_hot with a 50 ns step (a hand copy of the deck of the signoff run of a70a337):
-no unresolved cell, no pattern error, 74.995 against 74.994 nA.
+no unresolved cell, no pattern error, 74.995 against 74.994 nA. With the bench clock dropped to 1 kHz once
+the pattern is written (commit e677858), a hand copy of the deck of ``signoff sim
+signoff/bleta.toml idle --corner tt`` on that commit gave 1.95919 nA, and 1.95951 nA with a 50 ns
+step, no unresolved cell and no time reversal at either step; run F of the README gives the same
+1.959 nA at tt.
 
 First path at sf_hot under a halved step
 ----------------------------------------

@@ -147,7 +147,8 @@ setting that acts on the mechanism, the supply change that one attempted step ca
 sweeps now take 1 us (2 mV of supply). A full sweep that does not flip costs 13 % more iterations
 at 1 us in a mismatch sample (r3c7 BL direct of sample 3: 3338 at 2 us, 3782 at 1 us), where most
 of the cost lies in the neighbours' flips, and 73 % more at tt nominal (r0c0 BL tree: 1478 and
-2564), where it lies in the ramp. Two changes win part of that back: the first 0.4 V of the SRRV
+2564), where it lies in the ramp; both are hand copies of the decks of that CI run, with the sweep
+alone and ngspice's ``rusage``. Two changes win part of that back: the first 0.4 V of the SRRV
 ramp runs at 8000 V/s, as the WWTV ramp's first 0.6 V does (2223 iterations for the nominal sweep
 with a fast first 0.5 V at 1 us, and the same trip), and the word-line rises in 45 us instead of
 90 us, which keeps 44 mV per maximum step, so the hold ends at 85 us instead of 130 us.
