@@ -189,7 +189,8 @@ run kept one core busy. In the whole of run F srrv took about 129 CPU-minutes, w
 idle 19 and the other benches 11, and `.ci/run` printed 272.5 CPU-minutes in all (37 minutes on 8 cores),
 over the 200 set for CI: the item `ci_cpu_budget` of the pending list gives the attempts. The
 same on commit 425895f printed 246.4 CPU-minutes with four jobs, the number that memory allowed
-while up to five other whole-circuit runs of this work ran beside it.
+while up to five other whole-circuit runs of this work ran beside it, and on commit 29335f7, whose
+benches are those of f4e6fc5 and whose figures were the same to the last digit, 266.2 with eight.
 The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
 crosses over at about 35 kHz, -0.2 to 2.4 V and 150 uA compliance with an anti-windup at both
 limits, and 100 pF on each cable. It runs in local sense until a path is made and the sense lead
