@@ -6,7 +6,7 @@ SCHEMATICS = $(wildcard schematic/*.sch)
 NETLISTS = $(patsubst schematic/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 GENERATED = spice/sram_array.spice spice/sram_periphery.spice spice/bleta_top.spice benches/func.sp benches/srrv.sp benches/wwtv.sp
 
-.PHONY: all netlist logic generated check-generated pytest logic-check signoff test clean
+.PHONY: all netlist logic generated check-generated pytest logic-check flow signoff test clean
 
 all: netlist logic
 
@@ -49,6 +49,10 @@ logic:
 
 logic-check:
 	$(MAKE) -f logic.mk logic-check
+
+# Select logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 # Generated netlists and decks
 generated:
