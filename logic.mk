@@ -14,6 +14,14 @@ logic: $(LOGIC_WRAPPERS:%=$(IVL_DIR)/%.vvp)
 # Build the power-up wrapper too, which requests no path and so stays out of the self-check
 logic: $(IVL_DIR)/vdd_first_seq.vvp
 
+# Build the reset testbench, which the sign-off run reads
+logic: $(IVL_DIR)/tb_reset.vvp
+
+$(IVL_DIR)/tb_reset.vvp: benches/sv/tb_reset.sv $(RTL_SOURCES) $(RTL_INCLUDES)
+	@mkdir -p $(@D)
+	@echo "logic: compiling tb_reset"
+	iverilog $(IVL_FLAGS) -s tb_reset -o $@ $(RTL_SOURCES) $<
+
 # Compile one d_cosim wrapper as its own root, because ivlng takes the first top-level module it finds
 $(IVL_DIR)/%_seq.vvp: benches/sv/%_seq.sv $(SEQ_SOURCES) $(RTL_SOURCES) $(RTL_INCLUDES)
 	@mkdir -p $(@D)
