@@ -3,6 +3,8 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// force is a Verilog keyword, so the first terminal is the escaped name \force. A netlist connects
+// terminals by position and is not affected.
 module bleta_path(\force , sense, bl, sel1, sel2);
     inout \force , sense, bl;
     input sel1, sel2;
@@ -21,6 +23,7 @@ module bleta_path(\force , sense, bl, sel1, sel2);
     parameter real r1 = 0;
     parameter real r2 = 0;
     parameter real r3 = 0;
+    parameter real r4 = 0;
     parameter real tc_r = 0;
     parameter real g_off = 1e-15 from [0:inf);
 
@@ -28,15 +31,19 @@ module bleta_path(\force , sense, bl, sel1, sel2);
     parameter real r_sense = 10e3 from (0:inf);
 
     // leakage drawn from force by the selected path
-    parameter real leak0 = 0;
-    parameter real leak1 = 0;
-    parameter real leak2 = 0;
+    parameter real leak_zero = 0;
+    parameter real leak_full = 0;
+    parameter real v_leak = 0.1 from (0:inf);
+    parameter real leak_floor = 0 from [0:1];
+    parameter real t_floor = 1000 from (0:inf);
     parameter real t_leak = 10 from (0:inf);
 
     // bit-line load of the off switches
     parameter real c_off = 15e-15 from [0:inf);
+    parameter real c_off_high = 15e-15 from [0:inf);
+    parameter real v_cap = 0.5 from (0:inf);
 
-    real target1, target2, blend1, blend2, on, line, celsius, resistance, leak;
+    real target1, target2, blend1, blend2, on, line, celsius, resistance, leak, charge;
 
     analog begin
         // select levels
@@ -59,17 +66,21 @@ module bleta_path(\force , sense, bl, sel1, sel2);
         // force path
         line = V(bl);
         celsius = $temperature - `P_CELSIUS0;
-        resistance = (r0 + line * (r1 + line * (r2 + line * r3))) * (1 + tc_r * (celsius - temp_fit));
+        resistance = r0 + line * (r1 + line * (r2 + line * (r3 + line * r4)));
+        resistance = resistance * (1 + tc_r * (celsius - temp_fit));
         I(\force , bl) <+ (on / resistance + (1 - on) * g_off) * V(\force , bl);
 
         // sense path
         I(sense, bl) <+ (on / r_sense + (1 - on) * g_off) * V(sense, bl);
 
         // leakage of the other lines and the clamps
-        leak = (leak0 + line * (leak1 + line * leak2)) * exp((celsius - temp_fit) / t_leak);
+        leak = leak_full + (leak_zero - leak_full) * exp(-line / v_leak);
+        leak = leak * (leak_floor * exp((celsius - temp_fit) / t_floor)
+                       + (1 - leak_floor) * exp((celsius - temp_fit) / t_leak));
         I(\force ) <+ on * leak;
 
         // off-switch load
-        I(bl) <+ ddt(c_off * V(bl));
+        charge = c_off_high * line + (c_off - c_off_high) * v_cap * (1 - exp(-line / v_cap));
+        I(bl) <+ ddt(charge);
     end
 endmodule
