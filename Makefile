@@ -6,7 +6,7 @@ SCHEMATICS = $(wildcard schematic/*.sch)
 NETLISTS = $(patsubst schematic/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 GENERATED = spice/sram_array.spice spice/sram_periphery.spice spice/bleta_top.spice benches/func.sp benches/srrv.sp benches/wwtv.sp
 
-.PHONY: all netlist logic generated check-generated pytest logic-check signoff test clean
+.PHONY: all netlist logic generated check-generated pytest logic-check signoff test clean model
 
 all: netlist logic
 
@@ -42,6 +42,18 @@ build/netlist/mux_slice.spice: spice/mux_slice.spice $(SLICE_LEAVES)
 
 layout-png: build/layout/mux_slice.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/mux_slice.gds -rd png=doc/mux_slice.png
+
+# Path model fitted to the extracted slice at the five corners, two corners at a time
+MODEL_CORNERS = tt,ss_cold,ff_hot,fs_cold,sf_hot
+MODEL_INPUTS = model/bleta_path.va bleta/model.py bleta/corners.py spice/bl_mux.spice benches/rpath.sp \
+               benches/leak.sp benches/cload.sp signoff/bleta.toml signoff/bleta.limits.toml
+
+model: build/model/fit.json
+
+build/model/fit.json: $(MODEL_INPUTS) $(NETLISTS) build/layout/mux_slice.gds build/netlist/mux_slice.spice
+	@rm -f $@
+	signoff sim signoff/bleta.toml model --corner $(MODEL_CORNERS) -j 2 --out build/model/runs
+	$(PYTHON) -m bleta.model collect --runs build/model/runs/spec/model --corners $(MODEL_CORNERS) --out build/model
 
 # Icarus images for the co-simulated benches
 logic:

@@ -792,6 +792,7 @@ def command_collect(args):
             if not path.is_file():
                 raise ModelError(f"{path} is missing; the fit bench did not finish at {corner}")
         records[corner] = json.loads(record_path.read_text())
+        records[corner]["run_folder"] = os.path.relpath(folder.resolve(), Path(args.root).resolve())
         card = card_path.read_text().split("\n", 1)[1]
         sections.append(f".lib {corner}\n{card}.endl {corner}\n")
         say(f"collect: {corner} r_error_pct {records[corner]['errors']['r_error_pct']:.3g}")
