@@ -14,7 +14,7 @@ logic: $(LOGIC_WRAPPERS:%=$(IVL_DIR)/%.vvp)
 # Build the power-up wrapper too, which requests no path and so stays out of the self-check
 logic: $(IVL_DIR)/vdd_first_seq.vvp
 
-# Build the reset testbench, which the sign-off run reads
+# Build the reset testbench, which runs alone under vvp
 logic: $(IVL_DIR)/tb_reset.vvp
 
 $(IVL_DIR)/tb_reset.vvp: benches/sv/tb_reset.sv $(RTL_SOURCES) $(RTL_INCLUDES)
