@@ -4,7 +4,8 @@ PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = $(wildcard schematic/*.sch)
 NETLISTS = $(patsubst schematic/%.sch,build/netlist/%.spice,$(SCHEMATICS))
-GENERATED = spice/sram_array.spice spice/sram_periphery.spice spice/bleta_top.spice benches/func.sp benches/srrv.sp benches/wwtv.sp
+GENERATED = spice/sram_array.spice spice/sram_periphery.spice spice/bleta_top.spice benches/func.sp benches/srrv.sp benches/wwtv.sp \
+            benches/logic.sp
 
 .PHONY: all netlist logic generated check-generated pytest logic-check flow signoff test clean model
 
@@ -71,6 +72,7 @@ generated:
 	$(PYTHON) scripts/gen_sram.py
 	$(PYTHON) scripts/gen_top.py
 	$(PYTHON) scripts/gen_func.py
+	$(PYTHON) scripts/gen_logic.py
 	$(PYTHON) -m bleta bench --metric srrv --out benches/srrv.sp
 	$(PYTHON) -m bleta bench --metric wwtv --out benches/wwtv.sp
 

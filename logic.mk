@@ -11,8 +11,8 @@ LOGIC_WRAPPERS := func_seq idle_seq bbm_seq
 
 logic: $(LOGIC_WRAPPERS:%=$(IVL_DIR)/%.vvp)
 
-# Build the power-up wrapper too, which requests no path and so stays out of the self-check
-logic: $(IVL_DIR)/vdd_first_seq.vvp
+# Build the power-up and logic-bench wrappers too, which stay out of the self-check
+logic: $(IVL_DIR)/vdd_first_seq.vvp $(IVL_DIR)/logic_seq.vvp
 
 # Build the reset testbench, which runs alone under vvp
 logic: $(IVL_DIR)/tb_reset.vvp
