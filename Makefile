@@ -6,7 +6,7 @@ SCHEMATICS = $(wildcard schematic/*.sch)
 NETLISTS = $(patsubst schematic/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 GENERATED = spice/sram_array.spice spice/sram_periphery.spice spice/bleta_top.spice benches/func.sp benches/srrv.sp benches/wwtv.sp
 
-.PHONY: all netlist logic generated check-generated pytest logic-check signoff test clean
+.PHONY: all netlist logic generated check-generated pytest logic-check signoff test clean datasheet datasheet-runs
 
 all: netlist logic
 
@@ -68,6 +68,29 @@ pytest:
 signoff: netlist logic layout
 	signoff run signoff/slice.toml
 	signoff run signoff/bleta.toml -j $(or $(JOBS),4)
+	$(PYTHON) -m bleta record --folder build/signoff/bleta "signoff run signoff/bleta.toml -j $(or $(JOBS),4)"
+
+# Datasheet from sign-off runs and the path model
+DATASHEET_RUNS ?= build/signoff/bleta
+MODEL_FIT ?= build/model/fit.json
+
+datasheet:
+	$(PYTHON) -m bleta datasheet $(foreach run,$(DATASHEET_RUNS),--run $(run)) --model $(MODEL_FIT)
+
+# Runs for a datasheet without a whole sign-off: the short benches at every corner, then the
+# SRRV and WWTV benches at tt one after the other, since each holds 2.5 GB
+DATASHEET_OUT ?= build/datasheet
+SHORT_BENCHES = leak verr ierr rpath lshift cload kelvin vdd_first bbm noise
+ALL_CORNERS = tt,ss_cold,ff_hot,fs_cold,sf_hot
+
+datasheet-runs: netlist logic layout
+	signoff sim signoff/bleta.toml $(SHORT_BENCHES) -j 2 --corner $(ALL_CORNERS) --out $(DATASHEET_OUT)/short
+	$(PYTHON) -m bleta record --folder $(DATASHEET_OUT)/short "signoff sim signoff/bleta.toml $(SHORT_BENCHES) -j 2 --corner $(ALL_CORNERS) --out $(DATASHEET_OUT)/short"
+	signoff sim signoff/bleta.toml srrv -j 1 --corner tt --samples 0 --out $(DATASHEET_OUT)/srrv
+	$(PYTHON) -m bleta record --folder $(DATASHEET_OUT)/srrv "signoff sim signoff/bleta.toml srrv -j 1 --corner tt --samples 0 --out $(DATASHEET_OUT)/srrv"
+	signoff sim signoff/bleta.toml wwtv -j 1 --corner tt --samples 0 --out $(DATASHEET_OUT)/wwtv
+	$(PYTHON) -m bleta record --folder $(DATASHEET_OUT)/wwtv "signoff sim signoff/bleta.toml wwtv -j 1 --corner tt --samples 0 --out $(DATASHEET_OUT)/wwtv"
+	@echo "datasheet-runs: make datasheet DATASHEET_RUNS=\"$(DATASHEET_OUT)/short $(DATASHEET_OUT)/srrv $(DATASHEET_OUT)/wwtv\""
 
 test: netlist logic layout check-generated pytest logic-check signoff
 

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from bleta import corners, deck
+from bleta import corners, datasheet, deck
 from bleta.finder import METRICS, SIDES, CurveError, combine
 from bleta.match import load_side
 
@@ -45,6 +45,18 @@ def build_parser():
     bench = commands.add_parser("bench", help="write the signoff bench deck of a metric")
     bench.add_argument("--metric", required=True)
     bench.add_argument("--out")
+
+    sheet = commands.add_parser("datasheet", help="write doc/datasheet.md from sign-off runs and the path model")
+    sheet.add_argument("--run", action="append", dest="runs",
+                       help="sign-off run folder, repeatable, later ones win (default: build/signoff/bleta)")
+    sheet.add_argument("--model", default="build/model/fit.json")
+    sheet.add_argument("--config", default="signoff/bleta.toml")
+    sheet.add_argument("--smu", default="benches/lib/smu.spice")
+    sheet.add_argument("--out", default="doc/datasheet.md")
+
+    record = commands.add_parser("record", help="write the command, commit and date of a run into its folder")
+    record.add_argument("--folder", required=True)
+    record.add_argument("command_line", help="the command that made the run")
     return parser
 
 
@@ -167,13 +179,38 @@ def command_bench(args):
     return 0
 
 
+def under_root(root, path):
+    path = Path(path)
+    return path if path.is_absolute() else Path(root) / path
+
+
+def command_datasheet(args):
+    root = Path(args.root).resolve()
+    folders = [under_root(root, folder) for folder in (args.runs or ["build/signoff/bleta"])]
+    return datasheet.generate(folders, under_root(root, args.model), under_root(root, args.config),
+                              under_root(root, args.smu), under_root(root, args.out))
+
+
+def command_record(args):
+    root = Path(args.root).resolve()
+    folder = under_root(root, args.folder)
+    if not (folder / "spec" / "values.csv").is_file():
+        raise UsageError(f"{folder} holds no spec/values.csv; record a run after it has finished")
+    text = (f"command: {args.command_line}\ncommit: {datasheet.commit_text(root)}\n"
+            f"date: {time.strftime('%Y-%m-%d', time.gmtime())}\n")
+    (folder / "run.txt").write_text(text)
+    say(f"wrote {folder / 'run.txt'}")
+    return 0
+
+
 def main(argv=None):
     parser = build_parser()
     try:
         args = parser.parse_args(argv)
-        handler = {"sweep": command_sweep, "leak": command_leak, "bench": command_bench}[args.command]
+        handler = {"sweep": command_sweep, "leak": command_leak, "bench": command_bench,
+                   "datasheet": command_datasheet, "record": command_record}[args.command]
         return handler(args)
-    except (UsageError, corners.CornerError, deck.DeckError) as error:
+    except (UsageError, corners.CornerError, deck.DeckError, datasheet.DatasheetError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     except (CurveError, RuntimeError, subprocess.TimeoutExpired) as error:
