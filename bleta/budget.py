@@ -150,7 +150,8 @@ def measurement_budgets(figures, smu, current):
     # Sum the voltage error at the bit-line
     voltage = Budget(
         f"bit-line voltage error at {current * 1e6:g} uA", 2.0, "mV", (
-            Entry("path resistance and Kelvin sense", abs(verr), verr_basis),
+            Entry("path resistance and Kelvin sense", abs(verr),
+                  f"{verr_basis}, measured at 50 uA and set by the sense-path current, not the forced one"),
             Entry("off leakage of the 31 other lines", None, "flows in the force path, held by the Kelvin loop"),
             Entry("clamp leakage", None, "its drop in the sense path is inside the Kelvin figure"),
             Entry("sense-resistor noise", noise_mv(noise), f"{NOISE_SIGMAS} x rms, {noise_basis}"),

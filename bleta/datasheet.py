@@ -12,7 +12,7 @@ from bleta import budget, deck
 from bleta.curves import read_curve
 from bleta.finder import LABELS, SIDES, CurveError, combine
 from bleta.match import load_side, swept_column
-from bleta.model_fit import ModelError, load_fit
+from bleta.model_fit import ModelError, fit_record, load_fit
 
 GENERATOR = "bleta/datasheet.py (python3 -m bleta datasheet, make datasheet)"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -61,6 +61,7 @@ class SpecRow:
     minimum: float | None
     maximum: float | None
     stretch: bool
+    corners: tuple = ()
 
     @property
     def limit_text(self):
@@ -69,7 +70,8 @@ class SpecRow:
             parts.append(f"at least {self.minimum:g}")
         if self.maximum is not None:
             parts.append(f"at most {self.maximum:g}")
-        return " and ".join(parts) + (f" {self.unit}" if self.unit else "")
+        text = " and ".join(parts) + (f" {self.unit}" if self.unit else "")
+        return text + (f" at {', '.join(self.corners)}" if self.corners else "")
 
 
 @dataclass
@@ -93,27 +95,30 @@ def say(text):
 # Read the sign-off configuration
 
 def read_config(path):
-    """Corners and spec rows of a configuration with its included files."""
+    """Corners and spec rows of a configuration, those of its included file first."""
     path = Path(path)
     root = path.resolve().parent.parent
     rows, corners = {}, {}
-    pending = [path]
-    while pending:
-        current = pending.pop()
+
+    def read(current, depth):
+        if depth > 4:
+            raise DatasheetError(f"configuration includes nest deeper than 4 at {current}")
         if not current.is_file():
             raise DatasheetError(f"configuration {current} not found")
         try:
             data = tomllib.loads(current.read_text())
         except tomllib.TOMLDecodeError as error:
             raise DatasheetError(f"configuration {current} is not TOML: {error}") from None
-        if "include" in data and isinstance(data["include"], str):
-            pending.append(root / data["include"])
+        if isinstance(data.get("include"), str):
+            read(root / data["include"], depth + 1)
         for corner in data.get("corner", []):
             corners[corner["name"]] = corner
         for row in data.get("spec", []):
             rows[row["name"]] = SpecRow(row["name"], row["figure"], row.get("about", row["name"]),
                                         row.get("unit", ""), row.get("min"), row.get("max"),
-                                        bool(row.get("stretch", False)))
+                                        bool(row.get("stretch", False)), tuple(row.get("corners", ())))
+
+    read(path, 0)
     if not rows or not corners:
         raise DatasheetError(f"configuration {path} holds no spec rows or no corners")
     return rows, corners
@@ -287,6 +292,15 @@ def number(value):
     return f"{value:.2g}"
 
 
+def shown(path):
+    """A path relative to the working folder where it lies below it."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
 def table(header, body):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in body]
@@ -330,15 +344,19 @@ def plot_model(model, out_folder, pyplot):
     axes.legend(fontsize=6, ncol=2)
     save_plot(figure, resistance_path, pyplot)
 
+    # Plot the leakage against temperature
     leakage_path = Path(out_folder) / "datasheet_leak.png"
     figure, axes = pyplot.subplots(figsize=(5, 3.2))
     for index, corner in enumerate(model.values()):
         axes.semilogy(corner.temp_c, [max(value, 1e-6) for value in corner.leak_na], color=f"C{index}",
-                      marker=".", label=corner.name)
+                      label=f"{corner.name}, model")
+        if corner.transistor_temp_c:
+            axes.semilogy(corner.transistor_temp_c, [max(value, 1e-6) for value in corner.transistor_leak_na],
+                          color=f"C{index}", linestyle="none", marker=".", label=f"{corner.name}, transistors")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("off leakage (nA)")
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=6)
+    axes.legend(fontsize=6, ncol=2)
     save_plot(figure, leakage_path, pyplot)
     return resistance_path.name, leakage_path.name
 
@@ -544,16 +562,22 @@ def results_section(collected, rows, corners):
                 cells.append(f"{number(value.value)} {LABEL_MARKS[value.label]} ({run.mark})")
             else:
                 cells.append("")
-        worst = worst_value([value for value, _ in entries.values()], row)
-        state = "met" if meets(row, worst.value) else "not met"
-        if row.stretch:
-            state += ", stretch"
+        judged = [value for value, _ in entries.values() if not row.corners or value.corner in row.corners]
+        if judged:
+            worst = worst_value(judged, row)
+            state = "met" if meets(row, worst.value) else "not met"
+            if row.stretch:
+                state += ", stretch"
+            verdict = f"{worst.corner} ({state})"
+        else:
+            verdict = f"not run at {', '.join(row.corners)}"
         conditions = sorted({value.condition for value, _ in entries.values() if value.condition})
         about = row.about + (f" ({', '.join(conditions)})" if conditions else "")
-        body.append([about, row.limit_text] + cells + [f"{worst.corner} ({state})"])
+        body.append([about, row.limit_text] + cells + [verdict])
     text = ["## Results", "",
             "Each cell gives the figure, its netlist mark and its run in parentheses. The last column "
-            "names the worst corner against the limit.", "",
+            "names the worst corner against the limit, among the corners that the row names where it "
+            "names any. The figures at the other corners are given for information.", "",
             table(["row", "limit"] + names + ["worst"], body)]
     if missing:
         text += ["", "These rows of the specification are not in the runs of this datasheet:", ""]
@@ -563,6 +587,13 @@ def results_section(collected, rows, corners):
 
 def model_section(model, model_path, plots):
     resistance_plot, leakage_plot = plots
+    record = fit_record(model_path)
+    if record:
+        made = "It was made by " + ", ".join(f"{key} {value}" for key, value in record.items()) + "."
+    else:
+        made = "The file records no command, commit or date, so the model figures name only its run folders."
+    low = min(min(corner.temp_c) for corner in model.values())
+    high = max(max(corner.temp_c) for corner in model.values())
     body = []
     for corner in model.values():
         errors = ", ".join(f"{key} {number(value)}" for key, value in corner.errors.items())
@@ -572,14 +603,14 @@ def model_section(model, model_path, plots):
         "## Path model",
         "",
         f"The Verilog-A path model `bleta_path` is fitted at each corner to the transistors. The figures "
-        f"below are from `{model_path}` (M).",
+        f"below are from `{shown(model_path)}` (M). {made}",
         "",
-        table(["corner", "R min (kOhm)", "R max (kOhm)", "leakage at the top of its range (nA)", "errors",
+        table(["corner", "R min (kOhm)", "R max (kOhm)", f"largest leakage, {low:g} to {high:g} C (nA)", "errors",
                "run"], body),
         "",
         f"![Force-path resistance against bit-line voltage, model and transistors]({resistance_plot})",
         "",
-        f"![Off leakage against temperature, model]({leakage_plot})",
+        f"![Off leakage against temperature, model and transistors]({leakage_plot})",
     ])
 
 
@@ -611,10 +642,10 @@ def budget_section(budgets, smu):
 
 
 def runs_section(runs, model_path):
-    body = [[run.mark, f"`{run.command}`", run.commit, run.date, f"`{run.folder}`"] for run in runs]
+    body = [[run.mark, f"`{run.command}`", run.commit, run.date, f"`{shown(run.folder)}`"] for run in runs]
     return "\n".join(["## Runs", "", table(["run", "command", "commit", "date", "folder"], body), "",
-                      f"The model figures are from `{model_path}`, made by `make model`; each corner names its "
-                      "own run folder above."])
+                      f"The model figures are from `{shown(model_path)}`. Each corner of the model names its own "
+                      "run folder in the path model table."])
 
 
 def generate(run_folders, model_path, config_path, smu_path, out_path):

@@ -8,15 +8,17 @@ from pathlib import Path
 # keys of fit.json, in one place so that a change of the fit's output is one edit here
 CORNERS_KEY = "corners"
 PARAMETERS_KEY = "parameters"
-RESISTANCE_KEY = "r_v"
-RESISTANCE_V_KEY = "v"
+RESISTANCE_KEY = "resistance"
+RESISTANCE_V_KEY = "volts"
 RESISTANCE_MODEL_KEY = "model_ohm"
-RESISTANCE_DEVICE_KEY = "transistor_ohm"
-LEAKAGE_KEY = "leak_t"
-LEAKAGE_TEMP_KEY = "temp_c"
+RESISTANCE_DEVICE_KEY = "transistors_ohm"
+LEAKAGE_KEY = "leakage"
+LEAKAGE_TEMP_KEY = "temps_c"
 LEAKAGE_MODEL_KEY = "model_na"
+LEAKAGE_DEVICE_TEMP_KEY = "transistors_temps_c"
+LEAKAGE_DEVICE_KEY = "transistors_na"
 ERRORS_KEY = "errors"
-RUN_KEY = "run"
+RUN_KEY = "run_folder"
 
 
 class ModelError(ValueError):
@@ -34,6 +36,8 @@ class ModelCorner:
     leak_na: tuple
     errors: dict
     run: str
+    transistor_temp_c: tuple = ()
+    transistor_leak_na: tuple = ()
 
 
 def _numbers(value, where):
@@ -60,6 +64,15 @@ def _scalars(value, where):
         if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
             raise ModelError(f"{where}.{key} is {item!r}, not a finite number")
     return {key: float(item) for key, item in value.items()}
+
+
+RECORD_KEYS = ("command", "commit", "date")
+
+
+def fit_record(path):
+    """Command, commit and date of the fit where fit.json records them."""
+    data = json.loads(Path(path).read_text())
+    return {key: str(data[key]) for key in RECORD_KEYS if key in data}
 
 
 def load_fit(path):
@@ -94,10 +107,20 @@ def load_fit(path):
         if len(temp) != len(leak):
             raise ModelError(f"{where}.{LEAKAGE_KEY}: {len(temp)} temperatures and {len(leak)} leakages")
 
+        # Take the transistors' leakage points where the fit gives them
+        device_temp, device_leak = (), ()
+        if LEAKAGE_DEVICE_TEMP_KEY in leakage or LEAKAGE_DEVICE_KEY in leakage:
+            device_temp = _numbers(_section(leakage, LEAKAGE_DEVICE_TEMP_KEY, where), f"{where}.{LEAKAGE_KEY}.{LEAKAGE_DEVICE_TEMP_KEY}")
+            device_leak = _numbers(_section(leakage, LEAKAGE_DEVICE_KEY, where), f"{where}.{LEAKAGE_KEY}.{LEAKAGE_DEVICE_KEY}")
+            if len(device_temp) != len(device_leak):
+                raise ModelError(f"{where}.{LEAKAGE_KEY}: {len(device_temp)} transistor temperatures and "
+                                 f"{len(device_leak)} leakages")
+
         run = _section(corner, RUN_KEY, where)
         if not isinstance(run, str) or not run.strip():
             raise ModelError(f"{where}.{RUN_KEY} must name the run folder")
         out[name] = ModelCorner(name, _scalars(_section(corner, PARAMETERS_KEY, where), f"{where}.{PARAMETERS_KEY}"),
                                 voltage, model, device, temp, leak,
-                                _scalars(_section(corner, ERRORS_KEY, where), f"{where}.{ERRORS_KEY}"), run)
+                                _scalars(_section(corner, ERRORS_KEY, where), f"{where}.{ERRORS_KEY}"), run,
+                                device_temp, device_leak)
     return out

@@ -290,10 +290,10 @@ def test_model_fixture_loads():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda data: data["corners"]["tt"].pop("r_v"), "r_v"),
-    (lambda data: data["corners"]["tt"]["leak_t"].update(model_na=[1.0]), "leakages"),
-    (lambda data: data["corners"]["tt"]["r_v"]["model_ohm"].__setitem__(0, "x"), "finite"),
-    (lambda data: data["corners"]["tt"].update(run=""), "run"),
+    (lambda data: data["corners"]["tt"].pop("resistance"), "resistance"),
+    (lambda data: data["corners"]["tt"]["leakage"].update(model_na=[1.0]), "leakages"),
+    (lambda data: data["corners"]["tt"]["resistance"]["model_ohm"].__setitem__(0, "x"), "finite"),
+    (lambda data: data["corners"]["tt"].update(run_folder=""), "run_folder"),
     (lambda data: data.pop("corners"), "corners"),
 ])
 def test_model_garbled_fails(tmp_path, change, message):
@@ -313,3 +313,27 @@ def test_model_missing_or_not_json_fails(tmp_path):
     (tmp_path / "fit.json").write_text("{corners")
     with pytest.raises(ModelError, match="not JSON"):
         load_fit(tmp_path / "fit.json")
+
+
+def test_condition_is_split_from_corner(tmp_path):
+    print("run: a row run at temp=85 keeps its corner and condition apart")
+    values = GOOD_VALUES + "path_resistance_hot,ss_cold temp=85 vdd=1.98,2.58,kOhm,schematic\n"
+    run = datasheet.read_run(make_run(tmp_path, values=values), "A")
+    hot = run.values[-1]
+    assert (hot.corner, hot.condition, hot.place) == ("ss_cold", "temp=85 vdd=1.98", "ss_cold temp=85 vdd=1.98")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_results_judge_only_the_row_corners(tmp_path, order):
+    print(f"results: a row named at ff_hot is judged there, order {order}")
+    lines = ["leakage,ff_hot,0.43,nA,schematic", "leakage,sf_hot,0.63,nA,schematic"][::order]
+    values = "row,where,value,unit,netlist\n" + "\n".join(lines) + "\n"
+    table = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+             "| leak | at most 0.5 | 0.63 | nA | sf_hot | 0.43 | 0.63 | missed |\n")
+    row = datasheet.SpecRow("leakage", "leak.leak_na", "leak", "nA", None, 0.5, True, ("ff_hot",))
+    run = datasheet.read_run(make_run(tmp_path, values=values, table=table), "A")
+    datasheet.check_against_table(run, {"leakage": row})
+    text = datasheet.results_section(datasheet.collect([run], {"leakage": row}), {"leakage": row},
+                                     {"ff_hot": {}, "sf_hot": {}})
+    assert "at most 0.5 nA at ff_hot" in text
+    assert "| ff_hot (met, stretch) |" in text

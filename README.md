@@ -57,8 +57,8 @@ bench runs with the slice extracted from that layout, wiring capacitance include
 Every figure below comes from a run with `mux_slice` extracted from its layout (wiring
 capacitance) and every other cell on its schematic, except the two lshift rows, whose bench holds
 the level shifter and its switches on their schematics. signoff labels such runs "schematic",
-since the pad clamps, the sense resistor and the SRAM array and periphery have no layout. Runs, all
-on 2026-12-23:
+since the pad clamps, the sense resistor and the SRAM array and periphery have no layout. Runs F and B
+are of 2026-12-23, run N of 2026-12-24:
 
 - F: `.ci/run` on a clean clone of commit f4e6fc5, whose `signoff run signoff/bleta.toml` ended
   SIGNOFF OPEN with only the six rows of the pending list that are not built open; its idle
@@ -68,6 +68,8 @@ on 2026-12-23:
 - B: `signoff sim signoff/bleta.toml BENCH --corner tt,ss_cold,ff_hot,fs_cold,sf_hot` for leak,
   rpath and lshift on commit 467e198, whose circuit and benches for these rows are those of this
   commit, where F judges only one corner.
+- N: `signoff sim signoff/bleta.toml noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --out
+  build/h3/noise` on commit 7107c63.
 
 | row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -87,6 +89,7 @@ on 2026-12-23:
 | added bit-line load, stretch (cload) | 30 fF | 13.5 | 13.0 | 16.1 | 13.1 | 16.8 | F |
 | level-shifter pull-down margin (lshift), schematic | 2 at fs_cold | 23.1 | 20.1 | 25.1 | 11.2 | 28.7 | B |
 | switch turn-off (lshift), schematic | 100 ns at sf_hot | 4.4 ns | 5.3 ns | 4.1 ns | 4.8 ns | 5.4 ns | B |
+| sense-resistor noise at the SMU sense input, rms over 1 Hz to 55 kHz (noise), project row | 20 uV | 1.25 | 1.24 | 1.29 | 1.23 | 1.32 | N |
 | Kelvin loop phase margin, 100 pF cables, set point VDD (kelvin) | 45 deg | 62.3 | 60.1 | 62.3 | 66.7 | 56.5 | F |
 | complementary bit-line in write stress (wwtv) | 5 mV | 2.81 | 1.78 | 4.42 | 2.27 | 2.20 | F |
 | named cells that cannot be written (wwtv) | 0 | 0 | 0 | 0 | 0 | 0 | F |
@@ -112,7 +115,8 @@ the corners' ranges are in the note "Crossing runs".
 
 You need the sign-off command `signoff` on the path (the project's sign-off; only a `signoff run`
 whose last line is SIGNOFF PASS is signed off), ngspice 45 with the Icarus co-simulation bridge,
-xschem, Magic, KLayout, Icarus Verilog, Python 3 with numpy and pytest, and the sky130A PDK under
+xschem, Magic, KLayout, Icarus Verilog, Python 3 with numpy, pytest and matplotlib (for the
+datasheet plots), and the sky130A PDK under
 `$PDK_ROOT`. Until every item is closed the run ends in SIGNOFF OPEN, with every open item in
 `signoff/pending`.
 
@@ -149,6 +153,33 @@ trip found there. A sweep ends 100 mV after the measured cell flips and marks it
 it. The
 solver settings behind this are in the note "Time step of the SRRV and WWTV sweeps".
 
+## Datasheet
+
+`doc/datasheet.md` is generated from sign-off runs and the path model, with its plots beside it
+in `doc/`. After `make signoff` and `make model`, write it with
+
+    make datasheet
+
+which reads `build/signoff/bleta` (the figures in `spec/values.csv` and `spec/table.md`, the
+leak bench's logs and the SRRV and WWTV sweep files) and `build/model/fit.json`. Without a whole
+sign-off you can take the short benches at every corner and the SRRV and WWTV benches at tt, one
+whole-circuit run at a time, in about 20 minutes on two cores:
+
+    make datasheet-runs DATASHEET_OUT=build/datasheet
+    make datasheet DATASHEET_RUNS="build/datasheet/short build/datasheet/srrv build/datasheet/wwtv"
+
+Where two runs give a row at the same corner, the later one in the list is used. Every run
+folder must hold a `run.txt` with the command, commit and date of the run. `make signoff` and
+`make datasheet-runs` write it, and for a run of your own you can write it with `python3 -m bleta
+record --folder FOLDER "COMMAND"`. A missing or garbled input stops the generator with an error,
+and a specification row that no run holds is listed as not run.
+
+The error budget sums the worst corner of each source linearly. Sense-resistor noise is counted
+at three times its rms over 1 Hz to 55 kHz, which is pi/2 times the 35 kHz crossover of the
+SMU's Kelvin loop. The noise bench takes only the resistor's and the clamp's own parts of the
+`.noise` result, because the kit can give a fully-on nfet_g5v0d10v5 negative thermal noise, and it
+checks the resistor's density at 1 kHz against 4kTR before it prints any figure.
+
 ## Corners
 
 | corner | process | VDD | VDDH | temperature |
@@ -175,6 +206,7 @@ note "Crossing runs".
 | cload | bit-line capacitance by AC | 3.1 s at tt |
 | kelvin | Kelvin loop gain by AC, set point at VDD, cables 100 pF to 1 nF | 5.5 s at tt |
 | vdd_first | power-up with VDD 20 us ahead of VDDH | 4.6 s at tt |
+| noise | sense-resistor noise at the SMU sense input by .noise, checked against 4kTR | 4.1 s at tt, 14.9 s for the five corners (run N) |
 | bbm | select sequence through the IP with the co-simulated logic, against a reference copy | 60 s at tt |
 | srrv | 16 sweeps of the whole circuit, tree and direct | 9.7 min at tt, 16.2 to 17.1 min for each of the five samples, 8.4 to 9.3 min at the other corners |
 | wwtv | 16 sweeps of the whole circuit, tree and direct | 5.0 min at tt, 5.2 to 6.4 min for each sample, 4.6 to 6.0 min at the other corners |
@@ -206,10 +238,10 @@ after), and in Kelvin sense only while a cell is read.
 | `layout/mux_slice.tcl` | the Magic script that draws `mux_slice` from the kit's device generators |
 | `rtl/` | `bleta_select` and `array_ctrl` |
 | `benches/` | ngspice decks, the bench SMU and the co-simulation wrappers; `func.sp`, `srrv.sp` and `wwtv.sp` are generated |
-| `bleta/` | measurement code: finder, deck writer, command line |
+| `bleta/` | measurement code: finder, deck writer, datasheet generator and error budget, command line |
 | `signoff/bleta.toml` | the whole circuit's sign-off configuration, with the slice extracted |
 | `signoff/slice.toml` | the slice's own configuration: DRC, LVS, extraction, its path resistance and two planted faults |
 | `signoff/crossing.toml` | the crossing runs, outside CI |
 | `signoff/pending` | every open item, printed by CI |
 | `tests/` | pytest cases and the planted faults |
-| `doc/` | design review table, design failure notes, the sweep time-step note, the layout and the crossing runs |
+| `doc/` | the datasheet and its plots once `make datasheet` has written them, design review table, design failure notes, the sweep time-step note, the layout and the crossing runs |
