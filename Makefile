@@ -111,7 +111,10 @@ datasheet-runs: netlist logic layout
 	$(PYTHON) -m bleta record --folder $(DATASHEET_OUT)/wwtv "signoff sim signoff/bleta.toml wwtv -j 1 --corner tt --samples 0 --out $(DATASHEET_OUT)/wwtv"
 	@echo "datasheet-runs: make datasheet DATASHEET_RUNS=\"$(DATASHEET_OUT)/short $(DATASHEET_OUT)/srrv $(DATASHEET_OUT)/wwtv\""
 
+# The model and the datasheet come last, so the datasheet reads this sign-off run
 test: netlist logic layout check-generated pytest logic-check signoff
+	$(MAKE) model
+	$(MAKE) datasheet
 
 clean:
 	rm -rf build

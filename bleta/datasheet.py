@@ -498,14 +498,17 @@ SENSE. Level shifters drive the gates from 0 V to VDDH, and the select logic ope
 before it makes a new one.
 
 Every figure in this datasheet is marked with the netlist it ran on: S (schematic), E (extracted)
-or M (model). A figure names its run, and the runs are listed at the end.
+or M (model). A figure names its run, and the runs are listed at the end. In every transistor run
+here `mux_slice`, both trees and the level shifters of eight bit-lines, is extracted from its
+layout with its wiring capacitance. The sign-off tool still marks such a run S, because the pad
+clamps, the sense resistor and the SRAM load have no layout and run on their schematics.
 
 ## Ports
 
 | port | direction | level | function |
 |---|---|---|---|
-| FORCE | analog | -0.2 V to VDD | force pad, carries the cell current |
-| SENSE | analog | -0.2 V to VDD | sense pad, carries no current in Kelvin sense |
+| FORCE | analog | -0.2 V to 2.4 V, up to 100 uA either way | force pad, carries the cell current |
+| SENSE | analog | 0 V to 1.98 V | sense pad, carries no current in Kelvin sense |
 | BL0 to BL15, BLC0 to BLC15 | analog | 0 V to VDD | bit-lines of the array |
 | clk | input | VDD | select clock |
 | rst_n | input | VDD | reset, active low, opens every switch |
