@@ -267,7 +267,9 @@ The bench took 4.7 CPU minutes (user and system) on one core. The setup slack is
 port budgets, since no path between registers comes near the 100 ns period.
 
 The flow's own `make lvs` is not used, because the sky130hd deck cannot read a resistor of the
-cells' CDL. The sign-off checks stand in for it.
+cells' CDL. No other LVS of the routed logic is run either: the logic has no sign-off configuration
+of its own, so the routed netlist is checked only by the flow's DRC, antenna and timing figures
+above.
 
 The reset testbench `benches/sv/tb_reset.sv` is built by `make logic` and runs with
 `vvp -n build/ivl/tb_reset.vvp`. It holds `rst_n` low for 16 clocks with every input known, then
@@ -277,6 +279,38 @@ the first clock in reset it counts the output bits of both blocks that are X or 
 output was unknown or when nothing was checked. On commit 5807228 it printed
 `unknown_outputs = 0` and `reset_checks = 83160` in 0.15 s of CPU time. With the same testbench, a copy of
 `bleta_select` whose reset leaves out `busy`, which is not committed, gave `unknown_outputs = 16`.
+
+## Logic bench
+
+The bench `logic` (`python3 -m bleta.logic_bench`) runs `bleta_select` and `array_ctrl` in Icarus
+through ngspice's co-simulation bridge, with 32 instances of the path model `bleta_path` in place of
+the transistor tree. The model is fitted at tt in the same run, from the extracted slice, the pad
+clamps and the sense resistor. The logic outputs reach the model's select inputs and the columns'
+precharge cells through 1 kOhm and a kit buffer each. The precharge holds every line at VDD, and
+FORCE is held 0.6 V lower through 1 kOhm, so every made path carries some tens of uA and its
+resistance can be read from a meter on its line.
+
+The wrapper `benches/sv/logic_seq.sv` walks through 40 select changes: a neighbour in the same
+group, another group, the other side, a deselect, a reselect, a change of address inside the dead
+time, and then every bit-line once in a scrambled order. After each made path `array_ctrl` runs a
+read stress on a cell of that column, which releases that line's precharge, so the line must settle
+at FORCE through the path. `bleta/logic_check.py` then counts as a failure each of these:
+
+- two lines below 1 MOhm at once;
+- a select that rises less than four clocks (400 ns) after the last select of its level fell;
+- `busy` not high 1.5 clocks after a request change, still high long after it, or a path that
+  conducts while it is high;
+- a line other than the addressed one conducting once `busy` has fallen;
+- the addressed path above 3 kOhm once `busy` has fallen, or its line more than 10 mV from FORCE at
+  the end of its stress, or another line without its precharge during the stress;
+- a bit-line that was never made and read.
+
+The same bench runs the reset testbench and prints its `unknown_outputs`. The run `signoff sim
+signoff/bleta.toml logic --corner tt --out build/lead/logic` on the files of commit 63ec6c6, on
+2026-12-24, printed 0 failures after 40 changes and 38 stresses, all 32 lines made, a shortest dead
+time of 399.9 ns, at least 494.6 ns between one path's end and the next one's start, and at most
+1.03 kOhm on a made path, in 1.6 CPU minutes. With the planted make-before-break slip in
+`bleta_select` it printed 77 failures.
 
 ## Files
 
