@@ -12,8 +12,9 @@ all: netlist logic
 
 include sweep.mk
 
-# Build the leaf netlists before any sweep or leakage run
+# Build the leaf netlists before any sweep or leakage run, and the model before a model sweep
 sweep leak: netlist
+sweep: $(if $(filter model,$(VIEW)),model)
 
 # Leaf netlists from xschem
 netlist: $(NETLISTS)

@@ -2,17 +2,20 @@
 
 import argparse
 import re
+import resource
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from bleta import corners, deck
+from bleta import corners, deck, model
 from bleta.finder import METRICS, SIDES, CurveError, combine
 from bleta.match import load_side
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
+SWEEP_VIEWS = ("schematic", "model")
+MODEL_FILES = ("build/model/bleta_path.lib", "build/model/bleta_path.osdi")
 RUN_SECONDS = 3600
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -37,6 +40,8 @@ def build_parser():
     sweep.add_argument("--side")
     sweep.add_argument("--corner", default="tt")
     sweep.add_argument("--temp")
+    sweep.add_argument("--view", default="schematic",
+                       help="schematic, or model to run the tree and then the bleta_path model")
 
     leak = commands.add_parser("leak", help="leakage at worst bias from benches/leak.sp")
     leak.add_argument("--corner", default="ff_hot")
@@ -89,23 +94,41 @@ def run_ngspice(folder, deck_name="run.sp"):
     return text, time.monotonic() - started
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def command_sweep(args):
     check_metric_name(args.metric)
     row, column = deck.parse_cell(args.cell)
     if args.side is not None and args.side not in SIDES:
         raise UsageError(f"unknown side {args.side!r}; valid: {', '.join(SIDES)}")
+    if args.view not in SWEEP_VIEWS:
+        raise UsageError(f"unknown view {args.view!r}; valid: {', '.join(SWEEP_VIEWS)}")
     corner = corners.resolve(args.corner, args.temp)
     sides = (args.side,) if args.side else SIDES
     root = Path(args.root).resolve()
-    for needed in ("spice/bleta_top.spice", "benches/lib/smu.spice"):
+    needed_files = ["spice/bleta_top.spice", "benches/lib/smu.spice"]
+    if args.view == "model":
+        needed_files += MODEL_FILES
+    for needed in needed_files:
         if not (root / needed).is_file():
-            raise UsageError(f"{root / needed} not found")
+            hint = "; run make model first" if needed in MODEL_FILES else ""
+            raise UsageError(f"{root / needed} not found{hint}")
+    if args.view == "model":
+        return sweep_with_model(args.metric, row, column, sides, corner, args.temp, root)
+    return sweep_tree(args.metric, row, column, sides, corner, args.temp, root)[0]
+
+
+def sweep_tree(metric, row, column, sides, corner, temp, root):
+    """The transistor sweep of make sweep; its exit status and its CPU seconds in ngspice."""
     # make sweep runs on the schematic slice
-    body = deck.deck(args.metric, cells=((row, column),), sides=sides, modes=("tree",), view="schematic")
+    body = deck.deck(metric, cells=((row, column),), sides=sides, modes=("tree",), view="schematic")
     text = standalone(body, corner, root)
 
     # Write the deck
-    name = f"{args.metric}_{deck.cell_name(row, column)}_{'_'.join(sides)}_{corner_tag(corner, args.temp)}"
+    name = f"{metric}_{deck.cell_name(row, column)}_{'_'.join(sides)}_{corner_tag(corner, temp)}"
     folder = run_folder(root, name)
     (folder / "run.sp").write_text(text)
     corners.write_spiceinit(folder, root)
@@ -113,23 +136,70 @@ def command_sweep(args):
 
     # Run and find the trip
     say(f"running ngspice on {len(sides)} sweep(s)")
+    started = child_cpu()
     _, seconds = run_ngspice(folder)
+    cpu_seconds = child_cpu() - started
     say(f"ngspice done in {seconds:.1f} s")
     results = {}
     for side in sides:
-        results[side] = load_side(folder, args.metric, row, column, side, "tree", corner.vdd).result
+        results[side] = load_side(folder, metric, row, column, side, "tree", corner.vdd).result
         say(results[side].describe())
 
     lines = [results[side].describe() for side in sides]
     if len(sides) == 2:
-        cell = combine(args.metric, results["bl"], results["blc"])
+        cell = combine(metric, results["bl"], results["blc"])
         lines.append(f"{deck.cell_name(row, column)} {cell.describe()}")
         say(lines[-1])
         failed = cell.failed
     else:
         failed = False
     (folder / "result.txt").write_text("\n".join(lines) + "\n")
-    return 1 if failed else 0
+    return (1 if failed else 0), cpu_seconds
+
+
+def sweep_with_model(metric, row, column, sides, corner, temp, root):
+    """The transistor sweep, then the same sweep with bl_mux as 32 bleta_path models."""
+    tree_status, tree_cpu = sweep_tree(metric, row, column, sides, corner, temp, root)
+
+    # Write the model deck
+    library, osdi = (root / name for name in MODEL_FILES)
+    body = deck.deck(metric, cells=((row, column),), sides=sides, modes=("tree",), view=deck.MODEL_VIEW)
+    mux = f".lib {library} {corner.name}\n{model.model_mux(root)}\n"
+    title, rest = body.split("\n", 1)
+    text = standalone(f"{title}\n{mux}{rest}", corner, root)
+    name = f"{metric}_{deck.cell_name(row, column)}_{'_'.join(sides)}_{corner_tag(corner, temp)}_model"
+    folder = run_folder(root, name)
+    (folder / "run.sp").write_text(text)
+    corners.write_spiceinit(folder, root)
+    with open(folder / ".spiceinit", "a") as init:
+        init.write(f"osdi {osdi}\n")
+    say(f"deck {folder / 'run.sp'} with the bleta_path card of {corner.name}")
+
+    # Run and find the trip
+    say(f"running ngspice on {len(sides)} model sweep(s)")
+    started = child_cpu()
+    _, seconds = run_ngspice(folder)
+    model_cpu = child_cpu() - started
+    say(f"ngspice done in {seconds:.1f} s")
+    results = {side: load_side(folder, metric, row, column, side, "tree", corner.vdd, label="model").result
+               for side in sides}
+    lines = [results[side].describe() for side in sides]
+    for line in lines:
+        say(line)
+    failed = False
+    if len(sides) == 2:
+        cell = combine(metric, results["bl"], results["blc"])
+        lines.append(f"{deck.cell_name(row, column)} {cell.describe()}")
+        say(lines[-1])
+        failed = cell.failed
+
+    # Compare the cost
+    cost = (f"CPU time in ngspice: transistors {tree_cpu:.1f} s, model {model_cpu:.1f} s, "
+            f"ratio {tree_cpu / max(model_cpu, 1e-9):.2f}")
+    lines.append(cost)
+    say(cost)
+    (folder / "result.txt").write_text("\n".join(lines) + "\n")
+    return 1 if failed or tree_status else 0
 
 
 def command_leak(args):
@@ -176,6 +246,6 @@ def main(argv=None):
     except (UsageError, corners.CornerError, deck.DeckError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    except (CurveError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (CurveError, RuntimeError, subprocess.TimeoutExpired, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

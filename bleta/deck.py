@@ -203,6 +203,10 @@ def state_lines(named, modes):
 # (xls0.in_b). ngspice refuses a deck whose .ic names a node that does not exist.
 SLICE_VIEWS = ("extracted", "schematic")
 
+# In the model view bl_mux is 32 bleta_path instances, which the caller supplies with the corner's
+# card, so the deck leaves out both multiplexer includes and every start node inside bl_mux
+MODEL_VIEW = "model"
+
 
 def shifter_input(view, index):
     """Net name, within one mux_slice, of the inverted input of level shifter index."""
@@ -225,6 +229,9 @@ def start_lines(levels, view="extracted"):
             nodes[f"v({port})"] = "{vdd}"
             nodes[f"v(xtop.{port}_b)"] = "{vdd}"
 
+    if view == MODEL_VIEW:
+        return periphery_start(levels, nodes)
+
     # Level shifters: ON or ON_B at the gate supply, inputs inverted
     shifters = [(line // 8, line % 8, levels[f"sel1_{line}"]) for line in range(2 * COLUMNS)]
     shifters += [(group, 8, levels[f"sel2_{group}"]) for group in range(4)]
@@ -246,6 +253,11 @@ def start_lines(levels, view="extracted"):
         nodes[f"v(xtop.xmux.xg{group}.force_group)"] = "{vdd}" if made else "{vdd*0.15}"
         nodes[f"v(xtop.xmux.xg{group}.sense_group)"] = "{vdd}" if made else "{vdd*0.29}"
     nodes["v(xtop.xmux.sense_bus)"] = "{vdd}"
+    return periphery_start(levels, nodes)
+
+
+def periphery_start(levels, nodes):
+    """The .ic lines of nodes, with the periphery's start nodes added."""
 
     # Periphery: sense amplifiers off and precharged, drivers idle, and the stack nodes between
     # off transistors near their levels: at tt they settle within the hold to 0.79 VDD (sense amp
@@ -371,10 +383,18 @@ def bench(metric):
     return f"{title}\n{note}\n{rest}"
 
 
+def mux_includes(view):
+    if view == MODEL_VIEW:
+        return []
+    return [".include $ROOT/spice/mux_slice.spice", ".include $ROOT/spice/bl_mux.spice"]
+
+
 def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES, view="extracted"):
     """Deck body for signoff: no models, no vdd or vddh, includes through $ROOT. view is the
-    mux_slice view the deck runs on (SLICE_VIEWS)."""
+    mux_slice view the deck runs on (SLICE_VIEWS), or MODEL_VIEW."""
     check_metric(metric)
+    if view not in SLICE_VIEWS + (MODEL_VIEW,):
+        raise DeckError(f"unknown view {view!r}; valid: {', '.join(SLICE_VIEWS + (MODEL_VIEW,))}")
     for side in sides:
         check_side(side)
     for mode in modes:
@@ -400,8 +420,7 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES, view="extracted"):
 
     out = [
         title,
-        ".include $ROOT/spice/mux_slice.spice",
-        ".include $ROOT/spice/bl_mux.spice",
+        *mux_includes(view),
         ".include $ROOT/spice/sram_array.spice",
         ".include $ROOT/spice/sram_periphery.spice",
         ".include $ROOT/spice/bleta_top.spice",

@@ -25,6 +25,7 @@ def run(tmp_path, *words):
     (["leak", "--corner", "nokit"], "unknown corner"),
     (["sweep", "--cell", "r3c7"], "required"),
     (["nokit"], "invalid choice"),
+    (["sweep", "--metric", "srrv", "--cell", "r3c7", "--view", "nokit"], "unknown view"),
 ])
 def test_bad_input_gives_error_and_no_output(tmp_path, words, message):
     result = run(tmp_path, *words)
@@ -38,6 +39,17 @@ def test_missing_top_level_is_reported(tmp_path):
     result = run(tmp_path, "sweep", "--metric", "srrv", "--cell", "r3c7")
     assert result.returncode != 0
     assert "bleta_top.spice not found" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_model_sweep_without_the_model_is_reported(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "bleta_top.spice").write_text("* stand-in\n")
+    (tmp_path / "benches" / "lib").mkdir(parents=True)
+    (tmp_path / "benches" / "lib" / "smu.spice").write_text("* stand-in\n")
+    result = run(tmp_path, "sweep", "--metric", "srrv", "--cell", "r3c7", "--view", "model")
+    assert result.returncode != 0
+    assert "bleta_path.lib not found; run make model first" in result.stderr
     assert not (tmp_path / "build").exists()
 
 

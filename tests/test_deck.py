@@ -247,3 +247,18 @@ def test_logic_nodes_start_at_the_netlist_levels(metric):
         assert (hints.get(f"v({port})") == "{vdd}") == high
     for row in range(16):
         assert (f"v(xtop.xper.xwl{row}.in_n)" in hints) == (not levels[f"wlin{row}"])
+
+
+@pytest.mark.parametrize("metric", ["srrv", "wwtv"])
+def test_model_view_leaves_the_multiplexer_out(metric):
+    text = deck.deck(metric, cells=((3, 7),), modes=("tree",), view=deck.MODEL_VIEW)
+    assert "spice/bl_mux.spice" not in text and "spice/mux_slice.spice" not in text
+    assert "xtop.xmux." not in text
+    assert "v(xtop.xper.xsa0.tail)" in text
+    schematic = deck.deck(metric, cells=((3, 7),), modes=("tree",), view="schematic")
+    assert text.count("\ntran ") == schematic.count("\ntran ") == 2
+
+
+def test_unknown_view_fails():
+    with pytest.raises(deck.DeckError, match="unknown view"):
+        deck.deck("srrv", view="nokit")

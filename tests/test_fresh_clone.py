@@ -59,3 +59,16 @@ def test_first_commands_build_the_netlists_first(fresh_copy, target):
         builds = [i for i, line in enumerate(lines) if line.startswith("xschem") and f"schematic/{cell}.sch" in line]
         assert builds, f"make -n {target} on a fresh clone does not netlist {cell}"
         assert builds[0] < runs[0], f"{cell} is netlisted after the {target} run starts"
+
+
+def test_model_builds_netlists_and_layout_first(fresh_copy):
+    print(f"make -n model in a fresh copy at {fresh_copy}")
+    lines = dry_run(fresh_copy, "model")
+    fits = [i for i, line in enumerate(lines) if line.startswith("signoff sim") and " model " in line]
+    assert fits, "make -n model does not run the fit bench"
+    assert "--out build/model/runs" in lines[fits[0]]
+    layout = [i for i, line in enumerate(lines) if line.startswith("magic") and "layout/mux_slice.tcl" in line]
+    netlists = [i for i, line in enumerate(lines) if line.startswith("xschem")]
+    assert layout and layout[0] < fits[0], "the slice is not drawn before the fit"
+    assert netlists and max(netlists) < fits[0], "a leaf is netlisted after the fit starts"
+    assert any("bleta.model collect" in line for line in lines[fits[0]:])
