@@ -181,8 +181,13 @@ def smu_nodes(prefix):
             ("integ", "command", "force_meter", "force_local", "force_far", "sense_end", "sense_far")]
 
 
-def state_lines(named, modes):
-    lines = [".ic v(vddc)={vdd} v(vwl)=0 v(vdd_supply)={vdd} v(vddh_supply)={vddh}"]
+def state_lines(named, modes, view="extracted"):
+    # In the model view only its source touches the VDDH rail, and with KLU ngspice cannot set an
+    # initial condition on a node that has no diagonal matrix element, so that rail is left out
+    if view == MODEL_VIEW:
+        lines = [".ic v(vddc)={vdd} v(vwl)=0 v(vdd_supply)={vdd}"]
+    else:
+        lines = [".ic v(vddc)={vdd} v(vwl)=0 v(vdd_supply)={vdd} v(vddh_supply)={vddh}"]
     nodes = ["v(force)", "v(sense)"] + smu_nodes("xsmu")
     if "direct" in modes:
         nodes += ["v(force_direct)", "v(sense_direct)"] + smu_nodes("xsmu_direct")
@@ -485,7 +490,7 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES, view="extracted"):
         "* row on every iteration. uic takes each device's initial bias from these node values, so",
         "* the supplies, the SMUs and their cables start at their working levels too. An SMU that",
         "* started at 0 V would pull its bit-line down through the relay and disturb the cells on it.",
-        *state_lines(set(cells), modes),
+        *state_lines(set(cells), modes, view),
         "",
         "* logic nodes at their levels, so the start settles quickly",
         *start_lines(netlist_levels, view),

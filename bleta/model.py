@@ -494,6 +494,11 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, name):
     """Run one deck in folder; its log text, or ModelError."""
     ngspice = shutil.which("ngspice")
@@ -741,7 +746,7 @@ def environment(name):
 
 def command_bench(args):
     """One corner of the fit bench, as signoff runs it."""
-    started = child_cpu()
+    started, own_started = child_cpu(), own_cpu()
     root = Path(args.root).resolve()
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     setting = Setting(
@@ -772,7 +777,8 @@ def command_bench(args):
     record = corner_record(setting, parameters, measured, figures, curves)
     (folder / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    say(f"model: CPU time {child_cpu() - started:.1f} s in ngspice and openvaf")
+    tools = child_cpu() - started
+    say(f"model: CPU time {tools + own_cpu() - own_started:.1f} s, of which {tools:.1f} s in ngspice and openvaf")
     for name, value in figures.items():
         say(f"{name} = {value:.6g}")
     return 0
