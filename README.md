@@ -108,6 +108,81 @@ ss_cold, 1787.1 mV at ff_hot, 601.0 mV at fs_cold and 1513.5 mV at sf_hot; WWTV 
 200 pF at tt, ss_cold and ff_hot, 300 pF at fs_cold and 150 pF at sf_hot (run B). The crossings of
 the corners' ranges are in the note "Crossing runs".
 
+## Path model
+
+`model/bleta_path.va` is a Verilog-A model of one bit-line path for OpenVAF, and 32 instances of
+module `bleta_path` stand in for `bl_mux`. Its terminals are `force`, `sense`, `bl`, `sel1` and
+`sel2` in that order. `sel1` is the line's level-1 select and `sel2` its group's level-2 select,
+both logic voltages against ground.
+
+Each select is compared with `vdd`/2 and passed through a first-order lag, with `tau_on` while it
+turns on and `tau_off` while it turns off. The path is on by the product of the two lagged states.
+When on, the force path between `force` and `bl` is a resistance that is a quartic in V(bl) at
+`temp_fit`, scaled by 1 + `tc_r` (T - `temp_fit`), and the sense path between `sense` and `bl` is
+`r_sense`. When off, each path keeps `g_off`. The selected path also draws the off leakage of the
+other 31 lines and both clamps from `force`. The leakage moves from `leak_zero` at V(bl) = 0 to
+`leak_full` with the voltage scale `v_leak`, and it scales with temperature as a slow part
+(`leak_floor`, e-fold `t_floor`) plus a fast part (e-fold `t_leak`). Its sign is that of the
+leakage bench, so a negative value is a current pushed out of the path into `force`. Every
+instance loads its bit-line with the off-switch capacitance, `c_off` at 0 V falling to
+`c_off_high` with the voltage scale `v_cap`.
+
+| parameter | unit | meaning | run that gives it |
+|---|---|---|---|
+| `vdd` | V | select threshold at `vdd`/2 | corner supply |
+| `v_edge` | V | width of the select threshold, 20 mV | fixed |
+| `tau_on`, `tau_off` | s | select lags, from the half-way time of the path conductance | `lag.sp` |
+| `temp_fit` | C | temperature of the fit | corner temperature |
+| `r0` to `r4` | Ohm/V^k | R(V) = `r0` + `r1` V + ... + `r4` V^4 | `path.sp`, force sweep |
+| `tc_r` | 1/K | temperature coefficient of R | `path.sp`, second sweep |
+| `g_off` | S | conductance of an off path, 1 fS | fixed |
+| `r_sense` | Ohm | sense path, mean over 0 to 1.98 V | `path.sp`, sense sweep |
+| `leak_zero`, `leak_full` | A | leakage at V(bl) = 0 and at V(bl) = VDD | `leak.sp` |
+| `v_leak` | V | voltage scale of the leakage | `leak.sp` |
+| `leak_floor` | 1 | share of the slow part at `temp_fit` | `leak.sp` |
+| `t_floor`, `t_leak` | K | e-fold temperatures of the slow and fast parts | `leak.sp` |
+| `c_off`, `c_off_high` | F | added bit-line load at 0 V and far above it | `cap.sp` |
+| `v_cap` | V | voltage scale of the load | `cap.sp` |
+
+The fit bench `model` of `signoff/bleta.toml` runs once per corner on the extracted slice, the
+pad clamps and the sense resistor. It runs four transistor decks through the multiplexer:
+`path.sp` (force path over 0 to 1.98 V in 20 mV steps, sense path, and the force path again at
+85 C, or at 27 C for the hot corners), `leak.sp` (the twelve biases of the leakage bench at 0, 27,
+55 and 85 C and at a check temperature), `cap.sp` (the load by AC at five biases) and `lag.sp` (a
+select pulse with 1 ns edges). It fits the parameters, writes `bleta_path.lib`, compiles the model
+and runs the model through the same path, leakage and load decks. The resistance fit takes every
+third point, so two thirds of the compared points are not fitted. The leakage is compared at its
+worst bias at the corner temperature and at 40 C (70 C for the hot corners), which is not used in
+the fit. The load is fitted at 0 V, VDD/2 and VDD and compared at all five biases.
+
+`make model` runs the bench at the five corners and writes `build/model/bleta_path.lib` (one
+`.lib` section per corner with the card `bl_path`), `build/model/bleta_path.osdi` and
+`build/model/fit.json`. You load the model with `osdi build/model/bleta_path.osdi` in
+`.spiceinit` and the card with `.lib build/model/bleta_path.lib tt`. An instance reads
+`Nbl0 FORCE SENSE BL0 SEL1_0 SEL2_0 bl_path`.
+
+The figures below come from `make model` on 2026-12-24 with the bench code of commit 4090501.
+The errors are the largest relative differences between the model's ngspice run and the
+transistors. The CPU time is that of the bench at one corner, of which 0.1 s is the fit.
+
+| corner | r_error_pct | leak_error_pct | c_error_pct | r_max_kohm | leak_na | c_added_ff | tau_on | tau_off | CPU time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.093 | 0.61 | 2.4 | 1.416 | 0.0287 | 13.53 | 17.1 ns | 1.57 ns | 15.8 s |
+| ss_cold | 0.38 | 1.84 | 1.3 | 1.755 | 0.0074 | 13.01 | 21.1 ns | 1.86 ns | 14.7 s |
+| ff_hot | 0.070 | 1.17 | 5.4 | 1.457 | 0.432 | 16.12 | 15.4 ns | 1.44 ns | 16.6 s |
+| fs_cold | 0.053 | 0.45 | 1.1 | 1.031 | 0.0888 | 13.11 | 13.7 ns | 2.06 ns | 15.3 s |
+| sf_hot | 0.25 | 5.26 | 5.6 | 2.362 | 0.629 | 16.79 | 23.6 ns | 1.76 ns | 16.5 s |
+
+The rows `model_leakage` and `model_load` bound the leakage and load errors at 10 %. Note that
+`tau_on` includes the level-shifter delay of about 8 ns, so the model path reaches half its
+conductance at the same time as the transistors but starts to conduct earlier.
+
+`make sweep METRIC=srrv CELL=r3c7 VIEW=model` runs the tree sweep on the schematic slice and then
+the same sweep with the model, labelled model. Run on 2026-12-24 with commit 4090501 at tt, it gave
+1697.8 mV through the transistors and 1698.0 mV through the model, with 56.8 s and 44.8 s of
+ngspice CPU time, a ratio of 1.27. The array and its periphery take most of the time of such a
+run, so the model saves little there. It was not run at the other corners.
+
 ## Getting started
 
 You need the sign-off command `signoff` on the path (the project's sign-off; only a `signoff run`
@@ -132,6 +207,8 @@ files, pytest, the logic self-check, and `signoff run` of the slice and of the w
 | `make sweep METRIC=srrv CELL=r3c7 CORNER=ss TEMP=0` | SRRV of one cell, both sides, the less stable one reported |
 | `make sweep METRIC=wwtv CELL=r12c0 SIDE=blc` | WWTV of one side of one cell |
 | `make leak CORNER=ff TEMP=85` | off leakage into the selected path at the worst of twelve biases |
+| `make model` | the path model fitted at the five corners, with its errors |
+| `make sweep METRIC=srrv CELL=r3c7 VIEW=model` | the SRRV sweep through the tree and then through the model, with both CPU times |
 
 CORNER takes a process (tt, ss, ff, fs, sf) or a corner name of the table below, and TEMP
 overrides its temperature. Each result is labelled schematic, extracted or model; these commands
@@ -173,6 +250,7 @@ note "Crossing runs".
 | verr | sense voltage error, six settled transients | 14 s at tt |
 | ierr | current error, six settled transients | 15 s at tt |
 | cload | bit-line capacitance by AC | 3.1 s at tt |
+| model | path model fit and check, transistor and model decks | 15.8 s at tt, counted by the bench in `make model` |
 | kelvin | Kelvin loop gain by AC, set point at VDD, cables 100 pF to 1 nF | 5.5 s at tt |
 | vdd_first | power-up with VDD 20 us ahead of VDDH | 4.6 s at tt |
 | bbm | select sequence through the IP with the co-simulated logic, against a reference copy | 60 s at tt |
@@ -206,7 +284,8 @@ after), and in Kelvin sense only while a cell is read.
 | `layout/mux_slice.tcl` | the Magic script that draws `mux_slice` from the kit's device generators |
 | `rtl/` | `bleta_select` and `array_ctrl` |
 | `benches/` | ngspice decks, the bench SMU and the co-simulation wrappers; `func.sp`, `srrv.sp` and `wwtv.sp` are generated |
-| `bleta/` | measurement code: finder, deck writer, command line |
+| `model/bleta_path.va` | the Verilog-A model of one bit-line path |
+| `bleta/` | measurement code: finder, deck writer, command line, path model fit |
 | `signoff/bleta.toml` | the whole circuit's sign-off configuration, with the slice extracted |
 | `signoff/slice.toml` | the slice's own configuration: DRC, LVS, extraction, its path resistance and two planted faults |
 | `signoff/crossing.toml` | the crossing runs, outside CI |
