@@ -73,8 +73,9 @@ module bleta_path(\force , sense, bl, sel1, sel2);
         // sense path
         I(sense, bl) <+ (on / r_sense + (1 - on) * g_off) * V(sense, bl);
 
-        // leakage of the other lines and the clamps
-        leak = leak_full + (leak_zero - leak_full) * exp(-line / v_leak);
+        // Hold the leakage below 0 V at its 0 V value. v_leak can be a few mV, and the exponential
+        // would grow without bound on a bit-line that undershoots.
+        leak = leak_full + (leak_zero - leak_full) * exp(-max(line, 0) / v_leak);
         leak = leak * (leak_floor * exp((celsius - temp_fit) / t_floor)
                        + (1 - leak_floor) * exp((celsius - temp_fit) / t_leak));
         I(\force ) <+ on * leak;
