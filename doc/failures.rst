@@ -255,3 +255,22 @@ The CI of those commits did not catch it: its fresh-clone test ran ``make -n`` o
 After the fix, ``make sweep`` on a fresh clone of commit 7352e00 with an empty HOME gave
 1697.8 mV for r3c7 at tt in 60 s, and ``make sweep METRIC=srrv CELL=r3c7 CORNER=ss TEMP=0``
 gave 591.6 mV.
+
+Logic bench line pulled from FORCE by the sense cable
+-----------------------------------------------------
+
+The first logic bench on the path model gave one failure: at the end of the first read stress,
+bl0 sat 32.6 mV below FORCE with no current in its meter. The sense pad had a 100 pF cable, which
+charged from 0 V through the sense path while the made path fed it, so the line stood between
+FORCE and SENSE. The bench SMU's own sequencing holds the sense lead for 20 us at the first path,
+which the logic bench does not model. Both pads of the logic bench now sit on their 1 pF probe
+needles, with FORCE driven through 1 kOhm, and the run gives no failure. The case was a hand run of
+the bench deck on a first model of the same terminals, before the fitted model was merged.
+
+Start conditions of the sweep through the path model
+----------------------------------------------------
+
+``make sweep VIEW=model`` first stopped at its ``.ic`` line. With 32 path models in place of
+``bl_mux`` only its source touches the VDDH rail, and with KLU ngspice cannot set an initial
+condition on a node that has no diagonal matrix element. The model view now leaves that rail out
+of its start conditions (commit 4090501); the transistor views are unchanged.
