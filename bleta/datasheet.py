@@ -10,7 +10,7 @@ from pathlib import Path
 
 from bleta import budget, deck
 from bleta.curves import read_curve
-from bleta.finder import LABELS, SIDES, CurveError, combine
+from bleta.finder import SIDES, CurveError, combine
 from bleta.match import load_side, swept_column
 from bleta.model_fit import ModelError, fit_record, load_fit
 
@@ -18,7 +18,8 @@ GENERATOR = "bleta/datasheet.py (python3 -m bleta datasheet, make datasheet)"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 RECORD_KEYS = ("command", "commit", "date")
-LABEL_MARKS = {"schematic": "S", "extracted": "E", "model": "M"}
+# The sign-off tool marks the flow's figures "configured": they come from the routed logic, not a netlist of the IP
+LABEL_MARKS = {"schematic": "S", "extracted": "E", "model": "M", "configured": "F"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 
 PLOT_CELL = (3, 7)
@@ -164,8 +165,8 @@ def read_values(folder):
             raise DatasheetError(f"{path} line {number}: value {text!r} is not a number") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{path} line {number}: value {text!r} is not finite")
-        if label not in LABELS:
-            raise DatasheetError(f"{path} line {number}: netlist {label!r} is not one of {', '.join(LABELS)}")
+        if label not in LABEL_MARKS:
+            raise DatasheetError(f"{path} line {number}: netlist {label!r} is not one of {', '.join(LABEL_MARKS)}")
         if not name or not corner:
             raise DatasheetError(f"{path} line {number} has no row or no corner")
         # Split a condition such as temp=85 from the corner
@@ -497,8 +498,8 @@ pads carry diode clamps, and a high-resistance poly resistor of about 2.2 kOhm s
 SENSE. Level shifters drive the gates from 0 V to VDDH, and the select logic opens every old path
 before it makes a new one.
 
-Every figure in this datasheet is marked with the netlist it ran on: S (schematic), E (extracted)
-or M (model). A figure names its run, and the runs are listed at the end. In every transistor run
+Every figure in this datasheet is marked with the netlist it ran on: S (schematic), E (extracted),
+M (model) or F (the select logic routed by the stock flow). A figure names its run, and the runs are listed at the end. In every transistor run
 here `mux_slice`, both trees and the level shifters of eight bit-lines, is extracted from its
 layout with its wiring capacitance. The sign-off tool still marks such a run S, because the pad
 clamps, the sense resistor and the SRAM load have no layout and run on their schematics.

@@ -220,6 +220,17 @@ def test_read_run(tmp_path):
     datasheet.check_against_table(run, {"voltage_error": MAX_ROW})
 
 
+def test_read_run_with_flow_figures(tmp_path):
+    print("run: flow figures marked configured")
+    values = "row,where,value,unit,netlist\nflow_setup_slack,tt,65.5,ns,configured\n"
+    table = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+             "|---|---|---|---|---|---|---|---|\n"
+             "| setup slack | at least 0 | 65.5 | ns | tt | 65.5 | 65.5 | met |\n")
+    run = datasheet.read_run(make_run(tmp_path, values=values, table=table), "A")
+    assert run.values[0].label == "configured"
+    assert datasheet.LABEL_MARKS[run.values[0].label] == "F"
+
+
 @pytest.mark.parametrize("values, message", [
     (None, "not found"),
     ("", "header"),

@@ -70,6 +70,12 @@ are of 2026-12-23, run N of 2026-12-24:
   commit, where F judges only one corner.
 - N: `signoff sim signoff/bleta.toml noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --out
   build/h3/noise` on commit 7107c63.
+- G: `.ci/run` on a clean clone of commit d74c5cf with an empty HOME, on 2026-12-24. Its
+  `signoff run signoff/bleta.toml` ended SIGNOFF PASS with 34 of 34 rows and 4 of 4 planted faults,
+  and every figure that F and B also hold was the same to the last digit. The run itself failed at
+  its last step, `make datasheet`, which did not accept the mark "configured" that signoff gives the
+  flow's figures. That was mended in the next commit, and `make datasheet` on the same run folder
+  then built the datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -89,7 +95,7 @@ are of 2026-12-23, run N of 2026-12-24:
 | added bit-line load, stretch (cload) | 30 fF | 13.5 | 13.0 | 16.1 | 13.1 | 16.8 | F |
 | level-shifter pull-down margin (lshift), schematic | 2 at fs_cold | 23.1 | 20.1 | 25.1 | 11.2 | 28.7 | B |
 | switch turn-off (lshift), schematic | 100 ns at sf_hot | 4.4 ns | 5.3 ns | 4.1 ns | 4.8 ns | 5.4 ns | B |
-| sense-resistor noise at the SMU sense input, rms over 1 Hz to 55 kHz (noise), project row | 20 uV | 1.25 | 1.24 | 1.29 | 1.23 | 1.32 | N |
+| sense-resistor noise at the SMU sense input, rms over 1 Hz to 55 kHz (noise), project row | 20 uV | 1.25 | 1.24 | 1.29 | 1.23 | 1.32 | N, G |
 | Kelvin loop phase margin, 100 pF cables, set point VDD (kelvin) | 45 deg | 62.3 | 60.1 | 62.3 | 66.7 | 56.5 | F |
 | complementary bit-line in write stress (wwtv) | 5 mV | 2.81 | 1.78 | 4.42 | 2.27 | 2.20 | F |
 | named cells that cannot be written (wwtv) | 0 | 0 | 0 | 0 | 0 | 0 | F |
@@ -100,10 +106,31 @@ are of 2026-12-23, run N of 2026-12-24:
 | bit-lines outside -0.1 V to VDD + 0.1 V (func) | 0 | 0 | 0 | 0 | 0 | 0 | F |
 | highest and lowest bit-line in func, for the row above |  | 1.853, -0.035 V | 1.674, -0.038 V | 2.034, -0.036 V | 1.678, -0.024 V | 1.660, -0.042 V | F |
 | cells without a full level at idle (idle) | 0 | 0 | 0 | 0 | 0 | 0 | F |
+| path model resistance against the transistors, 0 to 1.98 V (model) | 10 % | 0.093 | 0.383 | 0.070 | 0.053 | 0.253 | G |
+| path model leakage against the transistors, project row (model) | 10 % | 0.61 | 1.84 | 1.17 | 0.45 | 5.26 | G |
+| path model bit-line load against the transistors, project row (model) | 10 % | 2.42 | 1.29 | 5.39 | 1.08 | 5.62 | G |
+| path model force resistance at 85 C and 1.98 V, project row (model) | 3 kOhm at ss_cold |  | 2.573 |  |  |  | G |
+| failures of the logic bench on the path model (logic) | 0 | 0 |  |  |  |  | G |
+| unknown outputs after reset, Icarus (logic) | 0 | 0 |  |  |  |  | G |
+| routing, antenna and electrical violations after the stock flow (flow) | 0 | 0 |  |  |  |  | G |
+| worst setup slack at the flow's slow and fast corners, 5 % derate (flow) | 0 ns | 65.50 ns |  |  |  |  | G |
+| worst hold slack at the flow's slow and fast corners, 5 % derate (flow) | 0 ns | 0.187 ns |  |  |  |  | G |
 
 The drawn slice alone (`signoff run signoff/slice.toml` in run F, SIGNOFF PASS): DRC clean, LVS match
 (92 devices, 22 ports), 3936 um2, force-path resistance 1.82 kOhm at ss_cold with resistance and
 capacitance extracted, both planted layout faults caught by LVS.
+
+Six planted faults are patches that signoff applies to a copy of the project, in `tests/faults/`.
+Each was caught in run G:
+
+| fault | slip | caught by |
+|---|---|---|
+| `pad_clamp_rail` | the upper clamp diode of each pad with its cathode on VSS instead of VDDH | the leakage row |
+| `slice_level2_force_half` | the level-2 force switch at half width in both the schematic and the layout of the slice | the path model's resistance at 85 C and 1.98 V (3.43 against 2.57 kOhm in hand runs of the model bench on commit 6d40a5d) |
+| `select_make_before_break` | `bleta_select` adds the new select before it clears the old one | the break-before-make row on the transistors |
+| `select_make_before_break_on_model` | the same slip | the logic bench on the path model |
+| `slice_level2_force_missing` (slice) | one level-2 force gate left out of the layout | LVS |
+| `tg_force_pfet_gate` (slice) | the force switch pfet gate wired to ON instead of ON_B in the schematic | LVS against the layout |
 
 SRRV margins (VDD minus the flip supply) through the tree, run F: 1697.1 mV at tt, 589.0 mV at
 ss_cold, 1787.1 mV at ff_hot, 601.0 mV at fs_cold and 1513.5 mV at sf_hot; WWTV margins, run F,
@@ -192,16 +219,17 @@ You need the sign-off command `signoff` on the path (the project's sign-off; onl
 whose last line is SIGNOFF PASS is signed off), ngspice 45 with the Icarus co-simulation bridge,
 xschem, Magic, KLayout, Icarus Verilog, OpenVAF, Python 3 with numpy, pytest and matplotlib (for
 the datasheet plots), and the sky130A PDK under `$PDK_ROOT`. The flow bench also needs OpenROAD,
-Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`. Until every item is closed the run ends in
-SIGNOFF OPEN, with every open item in
-`signoff/pending`.
+Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`. Items that signoff does not judge, such as a
+part of the specification not built yet or the CPU time of CI, stay open in `signoff/pending`,
+which CI prints.
 
 Run the main job, an SRRV sweep of cell r3c7 through the tree at the typical corner:
 
     make sweep
 
 Build everything and pass the tests (netlists, the logic images, the slice layout, the generated
-files, pytest, the logic self-check, and `signoff run` of the slice and of the whole circuit):
+files, pytest, the logic self-check, `signoff run` of the slice and of the whole circuit, then the
+path model and the datasheet from that run):
 
     make test
 
@@ -287,6 +315,8 @@ note "Crossing runs".
 | vdd_first | power-up with VDD 20 us ahead of VDDH | 4.6 s at tt |
 | noise | sense-resistor noise at the SMU sense input by .noise, checked against 4kTR | 4.1 s at tt, 14.9 s for the five corners (run N) |
 | bbm | select sequence through the IP with the co-simulated logic, against a reference copy | 60 s at tt |
+| logic | reset test, path model fit at tt and 40 select changes on the model with the co-simulated logic | 1.6 min |
+| flow | the stock OpenROAD flow on both logic blocks, then timing at the slow and fast corners | 4.7 min on one core |
 | srrv | 16 sweeps of the whole circuit, tree and direct | 9.7 min at tt, 16.2 to 17.1 min for each of the five samples, 8.4 to 9.3 min at the other corners |
 | wwtv | 16 sweeps of the whole circuit, tree and direct | 5.0 min at tt, 5.2 to 6.4 min for each sample, 4.6 to 6.0 min at the other corners |
 | idle | power-up, pattern write and idle average | 4.1 min at tt |
