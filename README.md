@@ -76,6 +76,10 @@ are of 2026-12-23, run N of 2026-12-24:
   its last step, `make datasheet`, which did not accept the mark "configured" that signoff gives the
   flow's figures. That was mended in the next commit, and `make datasheet` on the same run folder
   then built the datasheet.
+- H: `.ci/run` on a clean clone of commit 1bf1f72 with an empty HOME, on 2026-12-24: exit 0, both
+  `signoff run`s SIGNOFF PASS (the whole circuit with 34 of 34 rows and 4 of 4 planted faults, the
+  slice with its two), every figure the same to the last digit as in G, then `make model` and
+  `make datasheet`. The committed `doc/datasheet.md` and its plots are the ones this run built.
 
 | row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -332,6 +336,8 @@ over the 200 set for CI: the item `ci_cpu_budget` of the pending list gives the 
 same on commit 425895f printed 246.4 CPU-minutes with four jobs, the number that memory allowed
 while up to five other whole-circuit runs of this work ran beside it, and on commit 29335f7, whose
 benches are those of f4e6fc5 and whose figures were the same to the last digit, 266.2 with eight.
+Run H, with the model, logic, flow and noise benches, two more planted faults, `make model` and
+`make datasheet` added, printed 278.9 CPU-minutes (41 minutes on 8 cores).
 The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
 crosses over at about 35 kHz, -0.2 to 2.4 V and 150 uA compliance with an anti-windup at both
 limits, and 100 pF on each cable. It runs in local sense until a path is made and the sense lead
