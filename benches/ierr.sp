@@ -106,8 +106,12 @@ Vdrive drive 0 0
 .control
 set num_threads=1
 set worstv = 0
+set smu_1ua = 0
+set smu_100ua = 0
 
 * The SMU loop is an integrator, so each case is a settled transient.
+* The SMU's own shortfall, set point less the voltage at its sense input, is printed for the error
+* budget. It belongs to the bench equipment and stays out of the row's figure.
 foreach iu 1 10 100
   foreach dir -1 1
     let vd = 0.9 + $dir * $iu * 1e-6 * 5e3
@@ -117,14 +121,29 @@ foreach iu 1 10 100
     let iforce = v(imon)[last] / 1e4
     let iline = i(vmeter)[last]
     let e = abs((iforce - iline) / iline) * 100
-    echo "case $iu uA $dir: force $&iforce line $&iline error $&e %"
+    let shortfall = abs(v(vset)[last] - v(xsmu.sense_end)[last]) * 1000
+    echo "case $iu uA $dir: force $&iforce line $&iline error $&e % SMU shortfall $&shortfall mV"
     if e > $worstv
       set worstv = $&e
+    end
+    if $iu = 1
+      if shortfall > $smu_1ua
+        set smu_1ua = $&shortfall
+      end
+    end
+    if $iu = 100
+      if shortfall > $smu_100ua
+        set smu_100ua = $&shortfall
+      end
     end
     destroy all
   end
 end
 let error_pct = $worstv
 echo "error_pct = $&error_pct"
+let smu_shortfall_1ua_mv = $smu_1ua
+let smu_shortfall_100ua_mv = $smu_100ua
+echo "smu_shortfall_1ua_mv = $&smu_shortfall_1ua_mv"
+echo "smu_shortfall_100ua_mv = $&smu_shortfall_100ua_mv"
 .endc
 .end

@@ -158,6 +158,7 @@ if hand_ratio > 0.95 & hand_ratio < 1.05
   echo "hand_ratio = $&hand_ratio"
 else
   echo "error: sense-resistor density $&density V/rtHz at 1 kHz is not 4kTR ($hand_density)"
+  quit 1
 end
 .endc
 .end

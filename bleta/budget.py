@@ -102,16 +102,6 @@ def parse_smu(text):
     return model
 
 
-def smu_loop_error_mv(smu, line_v, current, path_ohms):
-    """Set point less sensed voltage of the integrating loop, which needs its output voltage
-    divided by the DC gain at its input."""
-    if not 0 <= abs(current) < smu.current_limit:
-        raise BudgetError(f"{current * 1e6:g} uA is beyond the SMU's {smu.current_limit * 1e6:g} uA limit")
-    stage_drop = math.atanh(current / smu.current_limit) * smu.current_limit * smu.output_ohms
-    command_v = line_v + current * (path_ohms + smu.force_cable_ohms) + stage_drop
-    return command_v / smu.dc_gain * 1e3
-
-
 def leak_share_pct(leak_na, current):
     """Leakage as a percentage of the forced current."""
     if not current > 0:
@@ -123,11 +113,16 @@ def noise_mv(noise_rms_uv):
     return NOISE_SIGMAS * abs(noise_rms_uv) * 1e-3
 
 
+# Measured SMU shortfall of the ierr bench at each budget current
+SHORTFALL_FIGURES = {1e-6: "smu_shortfall_1ua_mv", 100e-6: "smu_shortfall_100ua_mv"}
+
+
 def measurement_budgets(figures, smu, current):
     """Voltage-error and current-error budgets of one cell measurement at `current` amperes.
 
-    `figures` maps names to (value, basis) pairs: verr_mv, noise_rms_uv, rpath_kohm, line_v_max,
-    leak_switch_na and leak_clamp_na, each the worst over the corners.
+    `figures` maps names to (value, basis) pairs: verr_mv, noise_rms_uv, leak_switch_na,
+    leak_clamp_na and smu_shortfall_1ua_mv or smu_shortfall_100ua_mv for the current, each the
+    worst over the corners.
     """
     def figure(name):
         if name not in figures:
@@ -139,11 +134,11 @@ def measurement_budgets(figures, smu, current):
 
     verr, verr_basis = figure("verr_mv")
     noise, noise_basis = figure("noise_rms_uv")
-    rpath, rpath_basis = figure("rpath_kohm")
-    line_v, line_basis = figure("line_v_max")
     switch, switch_basis = figure("leak_switch_na")
     clamp, clamp_basis = figure("leak_clamp_na")
-    loop = smu_loop_error_mv(smu, line_v, current, rpath * 1e3)
+    if current not in SHORTFALL_FIGURES:
+        raise BudgetError(f"no measured SMU shortfall at {current * 1e6:g} uA; the budgets are at 1 and 100 uA")
+    loop, loop_basis = figure(SHORTFALL_FIGURES[current])
     offset_basis = ("the SMU model's offset source" if smu.has_offset else
                     "the SMU model holds no offset; a real SMU adds its own offset and gain error")
 
@@ -155,8 +150,7 @@ def measurement_budgets(figures, smu, current):
             Entry("off leakage of the 31 other lines", None, "flows in the force path, held by the Kelvin loop"),
             Entry("clamp leakage", None, "its drop in the sense path is inside the Kelvin figure"),
             Entry("sense-resistor noise", noise_mv(noise), f"{NOISE_SIGMAS} x rms, {noise_basis}"),
-            Entry("bench SMU, finite loop gain", loop,
-                  f"DC gain {smu.dc_gain:.0f}, line at {line_v:g} V, path {rpath:g} kOhm ({rpath_basis})"),
+            Entry("bench SMU, finite loop gain", abs(loop), f"set point less sensed voltage, {loop_basis}"),
             Entry("bench SMU, offset", 0.0, offset_basis),
         ))
 
@@ -168,8 +162,8 @@ def measurement_budgets(figures, smu, current):
             Entry("clamp leakage", leak_share_pct(clamp, current), clamp_basis),
             Entry("sense-resistor noise", noise_mv(noise) / (OHMIC_LINE_V * 1e3) * 100,
                   f"as voltage noise on an ohmic load at {OHMIC_LINE_V:g} V, {noise_basis}"),
-            Entry("bench SMU, finite loop gain", loop / (OHMIC_LINE_V * 1e3) * 100,
-                  f"as voltage error on an ohmic load at {OHMIC_LINE_V:g} V"),
+            Entry("bench SMU, finite loop gain", abs(loop) / (OHMIC_LINE_V * 1e3) * 100,
+                  f"as voltage error on an ohmic load at {OHMIC_LINE_V:g} V, {loop_basis}"),
             Entry("bench SMU, offset and meter", 0.0,
                   "the SMU model meters its current exactly; a real SMU adds its own meter error"),
         ))

@@ -440,7 +440,7 @@ def plot_sweep(sweep, out_folder, pyplot):
 
 # Budget inputs
 
-def budget_figures(collected, runs, rows, corners):
+def budget_figures(collected, runs, rows):
     """Worst figures over the corners for the error budgets, each with the run that gave it."""
     def worst_of(names):
         found = []
@@ -455,21 +455,25 @@ def budget_figures(collected, runs, rows, corners):
     figures = {
         "verr_mv": worst_of(["voltage_error"]),
         "noise_rms_uv": worst_of(["sense_noise"]),
-        "rpath_kohm": worst_of(["path_resistance", "path_resistance_hot"]),
-        "line_v_max": (max(float(corner["vdd"]) for corner in corners.values()), "highest VDD of the corners"),
     }
 
-    # Take the leak bench's clamp and switch parts from its logs
-    for key, figure in (("leak_switch_na", "leak_switch_na"), ("leak_clamp_na", "leak_clamp_max_na")):
+    # Take the leak bench's clamp and switch parts and the ierr bench's SMU shortfall from their logs
+    logged = (("leak", "leak_switch_na", "leak_switch_na"), ("leak", "leak_clamp_na", "leak_clamp_max_na"),
+              ("ierr", "smu_shortfall_1ua_mv", "smu_shortfall_1ua_mv"),
+              ("ierr", "smu_shortfall_100ua_mv", "smu_shortfall_100ua_mv"))
+    for bench, key, figure in logged:
         found = []
         for run in runs:
-            for corner, printed in bench_figures(run.folder, "leak").items():
+            for corner, printed in bench_figures(run.folder, bench).items():
                 if figure in printed:
                     found.append((printed[figure], corner, run))
         if not found:
-            raise DatasheetError(f"no leak bench log prints {figure}; run the leak bench")
+            raise DatasheetError(f"no {bench} bench log prints {figure}; run the {bench} bench")
         value, corner, run = max(found, key=lambda item: abs(item[0]))
-        figures[key] = (value, f"leak bench {figure} at {corner}, {run.name()}")
+        basis = f"{bench} bench {figure} at {corner}, {run.name()}"
+        if bench == "ierr":
+            basis += ", line at 0.9 V"
+        figures[key] = (value, basis)
     return figures
 
 
@@ -638,6 +642,9 @@ def budget_section(budgets, smu):
             "",
             f"The bench SMU model is an integrating loop with a DC gain of {smu.dc_gain:.0f}, so the "
             "sensed voltage falls short of the set point by the loop's output voltage divided by that gain. "
+            "The budget takes that shortfall as the ierr bench measured it, with the line at 0.9 V. "
+            "It grows in proportion to the SMU's output voltage, so a higher line or a larger forced current "
+            "raises it. "
             "It holds no offset and meters its current exactly. The offset, gain error and noise of a "
             "real SMU are outside the IP and must be added from its own data."]
     for result in budgets:
@@ -684,7 +691,7 @@ def generate(run_folders, model_path, config_path, smu_path, out_path):
     # Sum the budgets
     say("summing the error budgets")
     try:
-        figures = budget_figures(collected, runs, rows, corners)
+        figures = budget_figures(collected, runs, rows)
         budgets = []
         for current in (1e-6, 100e-6):
             budgets += budget.measurement_budgets(figures, smu, current)

@@ -1,7 +1,6 @@
 """Datasheet and error budget tests"""
 
 import json
-import math
 from pathlib import Path
 
 import pytest
@@ -21,36 +20,15 @@ MIN_ROW = datasheet.SpecRow("break_before_make", "bbm.r_min_mohm", "smallest res
 FIGURES = {
     "verr_mv": (0.006, "verr"),
     "noise_rms_uv": (1.5, "noise"),
-    "rpath_kohm": (2.5, "rpath"),
-    "line_v_max": (2.0, "vdd"),
     "leak_switch_na": (-0.4, "leak switch"),
     "leak_clamp_na": (0.2, "leak clamp"),
+    "smu_shortfall_1ua_mv": (0.072, "ierr 1 uA"),
+    "smu_shortfall_100ua_mv": (0.084, "ierr 100 uA"),
 }
 
 
 def value(row, corner, number, label="schematic"):
     return datasheet.Value(row, corner, number, "mV", label)
-
-
-# SMU loop error
-
-def test_loop_error_without_current():
-    print("loop error: 1 V over a DC gain of 12500")
-    assert budget.smu_loop_error_mv(SMU, 1.0, 0.0, 2000.0) == pytest.approx(0.08, rel=1e-9)
-
-
-def test_loop_error_adds_path_and_stage_drops():
-    print("loop error: 75 uA through 2 kOhm, the cable and the tanh output stage")
-    command = 1.0 + 75e-6 * 2001.5 + math.atanh(0.5) * 150e-6 * 100
-    assert command == pytest.approx(1.158352, abs=1e-6)
-    assert budget.smu_loop_error_mv(SMU, 1.0, 75e-6, 2000.0) == pytest.approx(command / 12500 * 1e3, rel=1e-9)
-    assert budget.smu_loop_error_mv(SMU, 1.0, 75e-6, 2000.0) == pytest.approx(0.0926682, rel=1e-5)
-
-
-def test_loop_error_refuses_current_over_compliance():
-    print("loop error: 150 uA is the compliance")
-    with pytest.raises(budget.BudgetError, match="beyond"):
-        budget.smu_loop_error_mv(SMU, 1.0, 150e-6, 2000.0)
 
 
 def test_parse_smu_reads_the_bench_smu():
@@ -87,10 +65,9 @@ def test_leak_share():
 def test_measurement_budget_at_one_microampere():
     print("budget: 1 uA, every entry against a hand sum")
     voltage, current = budget.measurement_budgets(FIGURES, SMU, 1e-6)
-    loop = (2.0 + 1e-6 * 2501.5 + math.atanh(1 / 150) * 150e-6 * 100) / 12500 * 1e3
+    loop = 0.072
     assert voltage.limit == 2.0 and current.limit == 1.0
     assert voltage.total == pytest.approx(0.006 + 3 * 1.5e-3 + loop, rel=1e-9)
-    assert loop == pytest.approx(0.160208, rel=1e-5)
 
     # Check the leakage entries keep their size, not their sign
     shares = {entry.source: entry.value for entry in current.entries}
@@ -108,6 +85,22 @@ def test_measurement_budget_scales_leakage_with_current():
     small_leak = {entry.source: entry.value for entry in small.entries}["clamp leakage"]
     large_leak = {entry.source: entry.value for entry in large.entries}["clamp leakage"]
     assert small_leak / large_leak == pytest.approx(100)
+
+
+def test_measurement_budget_takes_the_shortfall_of_its_current():
+    print("budget: the measured SMU shortfall at 1 uA and at 100 uA, each its own")
+    at_one, _ = budget.measurement_budgets(FIGURES, SMU, 1e-6)
+    at_hundred, _ = budget.measurement_budgets(FIGURES, SMU, 100e-6)
+    loop_one = {entry.source: entry.value for entry in at_one.entries}["bench SMU, finite loop gain"]
+    loop_hundred = {entry.source: entry.value for entry in at_hundred.entries}["bench SMU, finite loop gain"]
+    assert loop_one == pytest.approx(0.072)
+    assert loop_hundred == pytest.approx(0.084)
+
+
+def test_budget_refuses_a_current_with_no_measured_shortfall():
+    print("budget: 10 uA has no shortfall figure")
+    with pytest.raises(budget.BudgetError, match="shortfall"):
+        budget.measurement_budgets(FIGURES, SMU, 10e-6)
 
 
 def test_budget_over_limit_is_not_met():
@@ -160,27 +153,34 @@ def write_leak_log(folder, corner, switch, clamp):
     log.write_text(f"leak: path 0 V\nleak_na = 1\nleak_switch_na = {switch}\nleak_clamp_max_na = {clamp}\n")
 
 
+def write_ierr_log(folder, corner, one, hundred):
+    log = folder / "spec" / "ierr" / corner / "run.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(f"error_pct = 0.01\nsmu_shortfall_1ua_mv = {one}\nsmu_shortfall_100ua_mv = {hundred}\n")
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_budget_figures_pick_worst_corner_in_both_orders(tmp_path, order):
     print(f"budget figures: two corners, order {order}")
     rows = {"voltage_error": MAX_ROW,
             "sense_noise": datasheet.SpecRow("sense_noise", "noise.noise_rms_uv", "noise", "uV", None, 20.0, False),
             "path_resistance": datasheet.SpecRow("path_resistance", "rpath.r_max_kohm", "r", "kOhm", None, 3.0, False)}
-    corners = {"tt": {"vdd": 1.8}, "ff_hot": {"vdd": 1.98}}
-    entries = [("tt", -0.1, 0.01, 0.003, 1.2, 1.4), ("ff_hot", -0.4, 0.03, 0.005, 1.3, 1.5)][::order]
+    entries = [("tt", -0.1, 0.01, 0.003, 1.2, 1.4, 0.071, 0.090), ("ff_hot", -0.4, 0.03, 0.005, 1.3, 1.5, 0.073, 0.080)][::order]
     run = datasheet.Run(tmp_path, "A", "cmd", "abc", "2026-01-01", [], {})
     collected = {}
-    for corner, switch, clamp, verr, noise, rpath in entries:
+    for corner, switch, clamp, verr, noise, rpath, one, hundred in entries:
         write_leak_log(tmp_path, corner, switch, clamp)
+        write_ierr_log(tmp_path, corner, one, hundred)
         for name, number in (("voltage_error", verr), ("sense_noise", noise), ("path_resistance", rpath)):
             collected.setdefault(name, {})[corner] = (value(name, corner, number), run)
-    figures = datasheet.budget_figures(collected, [run], rows, corners)
+    figures = datasheet.budget_figures(collected, [run], rows)
     assert figures["leak_switch_na"][0] == pytest.approx(-0.4)
     assert figures["leak_clamp_na"][0] == pytest.approx(0.03)
     assert figures["verr_mv"][0] == pytest.approx(0.005)
     assert figures["noise_rms_uv"][0] == pytest.approx(1.3)
-    assert figures["rpath_kohm"][0] == pytest.approx(1.5)
-    assert figures["line_v_max"][0] == pytest.approx(1.98)
+    assert figures["smu_shortfall_1ua_mv"][0] == pytest.approx(0.073)
+    assert figures["smu_shortfall_100ua_mv"][0] == pytest.approx(0.090)
+    assert "tt" in figures["smu_shortfall_100ua_mv"][1]
     assert "ff_hot" in figures["leak_switch_na"][1]
 
 
@@ -190,7 +190,17 @@ def test_budget_figures_fail_without_leak_logs(tmp_path):
     collected = {name: {"tt": (value(name, "tt", 1.0), run)}
                  for name in ("voltage_error", "sense_noise", "path_resistance")}
     with pytest.raises(datasheet.DatasheetError, match="leak"):
-        datasheet.budget_figures(collected, [run], {}, {"tt": {"vdd": 1.8}})
+        datasheet.budget_figures(collected, [run], {})
+
+
+def test_budget_figures_fail_without_ierr_logs(tmp_path):
+    print("budget figures: no ierr bench log")
+    run = datasheet.Run(tmp_path, "A", "cmd", "abc", "2026-01-01", [], {})
+    write_leak_log(tmp_path, "tt", -0.1, 0.01)
+    collected = {name: {"tt": (value(name, "tt", 1.0), run)}
+                 for name in ("voltage_error", "sense_noise", "path_resistance")}
+    with pytest.raises(datasheet.DatasheetError, match="ierr"):
+        datasheet.budget_figures(collected, [run], {})
 
 
 # Run folders

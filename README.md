@@ -271,7 +271,7 @@ in `doc/`. After `make signoff` and `make model`, write it with
     make datasheet
 
 which reads `build/signoff/bleta` (the figures in `spec/values.csv` and `spec/table.md`, the
-leak bench's logs and the SRRV and WWTV sweep files) and `build/model/fit.json`. Without a whole
+leak and ierr benches' logs and the SRRV and WWTV sweep files) and `build/model/fit.json`. Without a whole
 sign-off you can take the short benches at every corner and the SRRV and WWTV benches at tt, one
 whole-circuit run at a time, in about 20 minutes on two cores:
 
@@ -288,7 +288,11 @@ The error budget sums the worst corner of each source linearly. Sense-resistor n
 at three times its rms over 1 Hz to 55 kHz, which is pi/2 times the 35 kHz crossover of the
 SMU's Kelvin loop. The noise bench takes only the resistor's and the clamp's own parts of the
 `.noise` result, because the kit can give a fully-on nfet_g5v0d10v5 negative thermal noise, and it
-checks the resistor's density at 1 kHz against 4kTR before it prints any figure.
+checks the resistor's density at 1 kHz against 4kTR before it prints any figure. The bench SMU's
+own shortfall (set point less sensed voltage, from its finite loop gain) is the one that the ierr
+bench measures at 1 uA and 100 uA with the line at 0.9 V, about 0.07 and 0.08 mV in a run of
+commit 1bf1f72's ierr bench with the shortfall printed (`signoff sim signoff/bleta.toml ierr
+--corner tt,sf_hot`, 2026-12-24). It is a property of the bench equipment, not of the IP.
 
 ## Corners
 
