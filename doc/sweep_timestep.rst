@@ -394,3 +394,21 @@ SRRV    sf_hot       r12c0   BL    direct  0.1060 V      0.1065 V      0.5   0.5
 
 The three runs at 0.5 us took 1388, 1186 and 813 s of CPU against about 1000, 1000 and 550 s of
 wall time for the 1 us runs with eight runs at once.
+
+Sweep through the path model
+----------------------------
+
+The SRRV sweep of r3c7 through the path model (``make sweep METRIC=srrv CELL=r3c7 VIEW=model``,
+run at tt on 2026-12-24 in the clean clone of commit a3f0e2d that the CI run of that commit left,
+with the model that its ``make model`` wrote) was run again by hand with a maximum step of 0.5 us
+and an output step of 0.25 us in place of 1 us and 0.5 us, nothing else changed. Neither side
+changed between a trip and no flip, and the trip points moved by less than the 2 mV resolution.
+
+====  ============  ============  ======
+Side  Trip, 1 us    Trip, 0.5 us  Move
+====  ============  ============  ======
+BL    0.1018 V      0.1010 V      0.8 mV
+BLC   0.1020 V      0.1015 V      0.5 mV
+====  ============  ============  ======
+
+The run at 0.5 us took 108 s of CPU against 66 s at 1 us.

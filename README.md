@@ -79,7 +79,11 @@ are of 2026-12-23, run N of 2026-12-24:
 - H: `.ci/run` on a clean clone of commit 1bf1f72 with an empty HOME, on 2026-12-24: exit 0, both
   `signoff run`s SIGNOFF PASS (the whole circuit with 34 of 34 rows and 4 of 4 planted faults, the
   slice with its two), every figure the same to the last digit as in G, then `make model` and
-  `make datasheet`. The committed `doc/datasheet.md` and its plots are the ones this run built.
+  `make datasheet`.
+- I: `.ci/run` on a clean clone of commit a3f0e2d with an empty HOME, on 2026-12-24: exit 0, both
+  `signoff run`s SIGNOFF PASS as in H, every row's figure the same to the last digit as in H, and
+  the ierr bench's SMU shortfall printed for the error budget. The committed `doc/datasheet.md`
+  and its plots are the ones this run built.
 
 | row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -212,10 +216,12 @@ The rows `model_leakage` and `model_load` bound the leakage and load errors at 1
 conductance at the same time as the transistors but starts to conduct earlier.
 
 `make sweep METRIC=srrv CELL=r3c7 VIEW=model` runs the tree sweep on the schematic slice and then
-the same sweep with the model, labelled model. Run on 2026-12-24 with commit 4090501 at tt, it gave
-1697.8 mV through the transistors and 1698.0 mV through the model, with 56.8 s and 44.8 s of
-ngspice CPU time, a ratio of 1.27. The array and its periphery take most of the time of such a
-run, so the model saves little there. It was not run at the other corners.
+the same sweep with the model, labelled model. Run at tt on 2026-12-24 in the clean clone that run
+I left (commit a3f0e2d), it gave 1697.8 mV through the transistors and 1698.0 mV through the model,
+with 85.6 s and 66.4 s of ngspice CPU time, a ratio of 1.29. The array and its periphery take most
+of the time of such a run, so the model saves little there. With the maximum step halved the
+model's trip points moved by 0.8 and 0.5 mV (note "Time step of the SRRV and WWTV sweeps"). It
+was not run at the other corners.
 
 ## Getting started
 
@@ -290,9 +296,8 @@ SMU's Kelvin loop. The noise bench takes only the resistor's and the clamp's own
 `.noise` result, because the kit can give a fully-on nfet_g5v0d10v5 negative thermal noise, and it
 checks the resistor's density at 1 kHz against 4kTR before it prints any figure. The bench SMU's
 own shortfall (set point less sensed voltage, from its finite loop gain) is the one that the ierr
-bench measures at 1 uA and 100 uA with the line at 0.9 V, about 0.07 and 0.08 mV in a run of
-commit 1bf1f72's ierr bench with the shortfall printed (`signoff sim signoff/bleta.toml ierr
---corner tt,sf_hot`, 2026-12-24). It is a property of the bench equipment, not of the IP.
+bench measures at 1 uA and 100 uA with the line at 0.9 V, at most 0.072 and 0.084 mV over the
+corners in run I. It is a property of the bench equipment, not of the IP.
 
 ## Corners
 
@@ -341,7 +346,8 @@ same on commit 425895f printed 246.4 CPU-minutes with four jobs, the number that
 while up to five other whole-circuit runs of this work ran beside it, and on commit 29335f7, whose
 benches are those of f4e6fc5 and whose figures were the same to the last digit, 266.2 with eight.
 Run H, with the model, logic, flow and noise benches, two more planted faults, `make model` and
-`make datasheet` added, printed 278.9 CPU-minutes (41 minutes on 8 cores).
+`make datasheet` added, printed 278.9 CPU-minutes (41 minutes on 8 cores), and run I, with the
+same benches, 304.9 (45 minutes).
 The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
 crosses over at about 35 kHz, -0.2 to 2.4 V and 150 uA compliance with an anti-windup at both
 limits, and 100 pF on each cable. It runs in local sense until a path is made and the sense lead
