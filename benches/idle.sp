@@ -10,11 +10,15 @@
 .option gmin=1e-15 method=gear
 .option klu
 
-* supplies, VDDH first
-* The rails are not named vdd or vddh: on an instance of about 100 ports ngspice turns a node
+* VNEG at its nominal level unless a row sets it
+.param vneg=-0.3
+
+* supplies, VDDH first, then VNEG, then VDD and VWL
+* The rails are not named vdd, vddh or vneg: on an instance of about 100 ports ngspice turns a node
 * named like a parameter into a floating node. Each supply is a plain source, so its branch
 * current is the current of its rail.
 Vvddh vddh_supply 0 pwl(0 0 10u {vddh})
+Vvneg vneg_supply 0 pwl(0 0 10u 0 20u {vneg})
 Vvdd vdd_supply 0 pwl(0 0 20u 0 30u {vdd})
 Vvddc vddc 0 pwl(0 0 20u 0 30u {vdd})
 Vvwl vwl 0 pwl(0 0 20u 0 30u {vdd})
@@ -36,7 +40,7 @@ Xtop force sense bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl1
 + we7_in we8_in we9_in we10_in we11_in we12_in we13_in we14_in we15_in d0_in d1_in d2_in d3_in
 + d4_in d5_in d6_in d7_in d8_in d9_in d10_in d11_in d12_in d13_in d14_in d15_in sae_in out0 out1
 + out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vdd_supply
-+ vddh_supply vddc vwl 0 bleta_top
++ vddh_supply vddc vwl vneg_supply 0 bleta_top
 
 * SMU detached, pads on a 10 GOhm meter
 Rmeter_force force 0 10G
@@ -255,7 +259,7 @@ set num_threads=1
 * The default trtol of 7 cuts the time of the write by about a third.
 set xtrtol=7
 
-save i(vvdd) i(vvddc) i(vvwl) i(vvddh) v(vddc) v(vdone) v(half)
+save i(vvdd) i(vvddc) i(vvwl) i(vvddh) i(vvneg) v(vddc) v(vdone) v(half)
 
 * save both storage nodes of every cell
 let row = 0
@@ -312,21 +316,26 @@ let i_vdd = -i(vvdd)
 let i_vddc = -i(vvddc)
 let i_vwl = -i(vvwl)
 let i_vddh = -i(vvddh)
-let i_total = i_vdd + i_vddc + i_vwl + i_vddh
+* VNEG sinks the current of the row shifters' p-wells, so its share counts by magnitude
+let i_vneg = abs(i(vvneg))
+let i_total = i_vdd + i_vddc + i_vwl + i_vddh + i_vneg
 meas tran i_vdd_avg avg i_vdd from=$&t_from to=$&t_to
 meas tran i_vddc_avg avg i_vddc from=$&t_from to=$&t_to
 meas tran i_vwl_avg avg i_vwl from=$&t_from to=$&t_to
 meas tran i_vddh_avg avg i_vddh from=$&t_from to=$&t_to
+meas tran i_vneg_avg avg i_vneg from=$&t_from to=$&t_to
 meas tran i_total_avg avg i_total from=$&t_from to=$&t_to
 let i_vdd_na = i_vdd_avg * 1e9
 let i_vddc_na = i_vddc_avg * 1e9
 let i_vwl_na = i_vwl_avg * 1e9
 let i_vddh_na = i_vddh_avg * 1e9
+let i_vneg_na = i_vneg_avg * 1e9
 let i_total_na = i_total_avg * 1e9
 echo "i_vdd_na = $&i_vdd_na"
 echo "i_vddc_na = $&i_vddc_na"
 echo "i_vwl_na = $&i_vwl_na"
 echo "i_vddh_na = $&i_vddh_na"
+echo "i_vneg_na = $&i_vneg_na"
 echo "i_total_na = $&i_total_na"
 .endc
 .end

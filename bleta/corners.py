@@ -31,7 +31,7 @@ PROCESSES = {corner.process: corner for corner in CORNERS.values()}
 # leaf cells that signoff supplies to a deck
 LEAF_CELLS = (
     "tg_force", "tg_sense", "level_shifter", "pad_clamp", "sense_resistor",
-    "sram_cell", "precharge", "write_driver", "sense_amp", "wl_driver",
+    "sram_cell", "precharge", "write_driver", "sense_amp", "wl_shifter", "wl_boost_driver",
 )
 
 # signoff runs ngspice with these settings in its .spiceinit

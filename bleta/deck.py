@@ -111,7 +111,7 @@ def top_ports():
     ports += [f"pre_bl_n{c}" for c in range(COLUMNS)] + [f"pre_blc_n{c}" for c in range(COLUMNS)]
     ports += [f"we{c}" for c in range(COLUMNS)] + [f"d{c}" for c in range(COLUMNS)]
     ports += ["sae"] + [f"out{c}" for c in range(COLUMNS)]
-    ports += ["vdd_supply", "vddh_supply", "vddc", "vwl", "0"]
+    ports += ["vdd_supply", "vddh_supply", "vddc", "vwl", "vneg_supply", "0"]
     return ports
 
 
@@ -185,9 +185,9 @@ def state_lines(named, modes, view="extracted"):
     # In the model view only its source touches the VDDH rail, and with KLU ngspice cannot set an
     # initial condition on a node that has no diagonal matrix element, so that rail is left out
     if view == MODEL_VIEW:
-        lines = [".ic v(vddc)={vdd} v(vwl)=0 v(vdd_supply)={vdd}"]
+        lines = [".ic v(vddc)={vdd} v(vwl)=0 v(vdd_supply)={vdd} v(vneg_supply)={vneg}"]
     else:
-        lines = [".ic v(vddc)={vdd} v(vwl)=0 v(vdd_supply)={vdd} v(vddh_supply)={vddh}"]
+        lines = [".ic v(vddc)={vdd} v(vwl)=0 v(vdd_supply)={vdd} v(vddh_supply)={vddh} v(vneg_supply)={vneg}"]
     nodes = ["v(force)", "v(sense)"] + smu_nodes("xsmu")
     if "direct" in modes:
         nodes += ["v(force_direct)", "v(sense_direct)"] + smu_nodes("xsmu_direct")
@@ -277,9 +277,19 @@ def periphery_start(levels, nodes):
             nodes[f"v(xtop.xper.xwd{column}.d_n)"] = "{vdd}"
         if not levels[f"we{column}"]:
             nodes[f"v(xtop.xper.xwd{column}.bl_tail)"] = "{vdd*0.78}"
+    # Row drivers: both shifter stages and the driver's inverse select at their levels
     for row in range(ROWS):
-        if not levels[f"wlin{row}"]:
-            nodes[f"v(xtop.xper.xwl{row}.in_n)"] = "{vdd}"
+        shifter = f"xtop.xper.xsh{row}"
+        if levels[f"wlin{row}"]:
+            nodes[f"v({shifter}.a)"] = "{vdd}"
+            nodes[f"v({shifter}.b)"] = "{vneg}"
+            nodes[f"v(xtop.xper.gate_n{row})"] = "{vneg}"
+        else:
+            nodes[f"v(xtop.xper.xwl{row}.in_b)"] = "{vdd}"
+            nodes[f"v({shifter}.in_b)"] = "{vdd}"
+            nodes[f"v({shifter}.b)"] = "{vdd}"
+            nodes[f"v({shifter}.a)"] = "{vneg}"
+            nodes[f"v({shifter}.d)"] = "{vneg}"
     items = [f"{node}={value}" for node, value in nodes.items()]
     return [".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
 
@@ -439,14 +449,18 @@ def deck(metric, cells=NAMED_CELLS, sides=SIDES, modes=MODES, view="extracted"):
         "* with bypass on, a quiet cell was left at its metastable point as its word-line rose.",
         f".option {SOLVER_OPTIONS}",
         "",
+        "* VNEG at its nominal level unless a row sets it",
+        ".param vneg=-0.3",
+        "",
         "* cell state of the first sweeps",
         f".param side={SIDES.index(first.side)}",
         "",
         "* supplies",
-        "* The rails are not named vdd or vddh. In HSPICE compatibility mode ngspice turns a node",
+        "* The rails are not named vdd, vddh or vneg. In HSPICE compatibility mode ngspice turns a node",
         "* named like a parameter into a floating node on an instance of about 100 or more ports.",
         "Vvdd vdd_supply 0 {vdd}",
         "Vvddh vddh_supply 0 {vddh}",
+        "Vvneg vneg_supply 0 {vneg}",
         "* The swept supply ramps instead of a dc sweep. In HSPICE compatibility mode ngspice solves",
         "* every dc point from scratch, and with the SMU loop each point can land in either cell state.",
         "* VWL starts at 0 V, so no word-line opens while the logic settles from its 0 V start. The",

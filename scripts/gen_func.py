@@ -13,6 +13,7 @@ SHIFTERS_PER_GROUP = 9
 
 # Power-up, in us
 VDDH_RAMP = (0, 10)
+VNEG_RAMP = (10, 20)
 VDD_RAMP = (20, 30)
 VDD_OK = 40
 STOP = 850
@@ -72,11 +73,16 @@ def deck():
         "* failure notes, \"Co-simulated logic ahead of the analog time\").",
         ".option bypass=1 reltol=3e-3",
         "",
-        "* supplies, VDDH first",
-        "* The rails are not named vdd or vddh: on an instance of about 100 ports ngspice turns a node",
+        "* VNEG at its nominal level unless a row sets it",
+        ".param vneg=-0.3",
+        "",
+        "* supplies, VDDH first, then VNEG, then VDD and VWL",
+        "* The rails are not named vdd, vddh or vneg: on an instance of about 100 ports ngspice turns a node",
         "* named like a parameter into a floating node.",
         f"Vvddh vddh_src 0 pwl({ramp(VDDH_RAMP, 'vddh')})",
         "Rvddh vddh_src vddh_supply 1",
+        f"Vvneg vneg_src 0 pwl({ramp(VNEG_RAMP, 'vneg')})",
+        "Rvneg vneg_src vneg_supply 1",
         f"Vvdd vdd_src 0 pwl({ramp(VDD_RAMP, 'vdd')})",
         "Rvdd vdd_src vdd_supply 1",
         f"Vvddc vddc_src 0 pwl({ramp(VDD_RAMP, 'vdd')})",
@@ -87,12 +93,13 @@ def deck():
         "Cdecouple_vddh vddh_supply 0 1n",
         "Cdecouple_vddc vddc 0 1n",
         "Cdecouple_vwl vwl 0 1n",
+        "Cdecouple_vneg vneg_supply 0 1n",
         "",
         "* circuit under test",
     ]
     ports = (["force", "sense"] + bus("bl", COLUMNS) + bus("blc", COLUMNS)
              + [f"{name}_in" for name in driven_inputs()] + bus("out", COLUMNS)
-             + ["vdd_supply", "vddh_supply", "vddc", "vwl", "0"])
+             + ["vdd_supply", "vddh_supply", "vddc", "vwl", "vneg_supply", "0"])
     out += wrap("Xtop", ports, "bleta_top")
 
     out += ["", "* sense outputs into logic inputs"]

@@ -57,7 +57,7 @@ def array():
 def periphery():
     ports = (bus("BL", COLUMNS) + bus("BLC", COLUMNS) + bus("WL", ROWS) + bus("WLIN", ROWS)
              + bus("PRE_BL_N", COLUMNS) + bus("PRE_BLC_N", COLUMNS) + bus("WE", COLUMNS)
-             + bus("D", COLUMNS) + ["SAE"] + bus("OUT", COLUMNS) + ["VDD", "VWL", "VSS"])
+             + bus("D", COLUMNS) + ["SAE"] + bus("OUT", COLUMNS) + ["VDD", "VWL", "VNEG_RAIL", "VGATE", "VSS"])
     lines = header("SRAM periphery") + [""] + subckt_line("sram_periphery", ports)
 
     # Column circuits
@@ -68,11 +68,12 @@ def periphery():
         lines.append(f"Xwd{c} BL{c} BLC{c} WE{c} D{c} VDD VSS write_driver")
         lines.append(f"Xsa{c} BL{c} BLC{c} SAE OUT{c} VDD VSS sense_amp")
 
-    # Word-line drivers
+    # Row drivers: boost shifter and driver, deep n-well on the gate rail
     lines.append("")
-    lines.append("* word-line drivers")
+    lines.append("* row drivers")
     for r in range(ROWS):
-        lines.append(f"Xwl{r} WLIN{r} WL{r} VDD VWL VSS wl_driver")
+        lines.append(f"Xsh{r} WLIN{r} GATE_N{r} VDD VWL VNEG_RAIL VGATE VSS wl_shifter")
+        lines.append(f"Xwl{r} WLIN{r} GATE_N{r} WL{r} VDD VWL VSS wl_boost_driver")
     return lines + [".ends", ""]
 
 

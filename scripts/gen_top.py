@@ -5,10 +5,11 @@ bleta_top joins the BLETA multiplexer (bl_mux) to its load, the 16 by 16 SRAM ar
 periphery. Every logic input passes through a kit buffer cell (sky130_fd_sc_hd__buf_2), so the
 select logic drives real gates through a real output stage.
 
-The supply ports are VDDL (1.8 V logic, periphery and shifter inputs) and VGATE (the 5 V switch
-gate rail, VDDH in the specification). In ngspice, a node named like a parameter (vdd, vddh) on an
-instance line of about 100 ports or more is turned into a floating node, so no long line here
-carries those names.
+The supply ports are VDDL (1.8 V logic, periphery and shifter inputs), VGATE (the 5 V switch
+gate rail, VDDH in the specification, which also biases the row shifters' deep n-well) and
+VNEG_RAIL (the row shifters' below-ground supply, VNEG in the specification). In ngspice, a node
+named like a parameter (vdd, vddh, vneg) on an instance line of about 100 ports or more is turned
+into a floating node, so no long line here carries those names.
 """
 from pathlib import Path
 
@@ -44,7 +45,7 @@ def logic_inputs():
 
 def ports():
     return (["FORCE", "SENSE"] + bus("BL", COLUMNS) + bus("BLC", COLUMNS) + logic_inputs()
-            + bus("OUT", COLUMNS) + ["VDDL", "VGATE", "VDDC", "VWL", "VSS"])
+            + bus("OUT", COLUMNS) + ["VDDL", "VGATE", "VDDC", "VWL", "VNEG_RAIL", "VSS"])
 
 
 def buffered(name):
@@ -75,7 +76,8 @@ def top():
     periphery = (bus("BL", COLUMNS) + bus("BLC", COLUMNS) + bus("wl", ROWS)
                  + [buffered(n) for n in bus("WLIN", ROWS) + bus("PRE_BL_N", COLUMNS)
                     + bus("PRE_BLC_N", COLUMNS) + bus("WE", COLUMNS) + bus("D", COLUMNS)]
-                 + [buffered("SAE")] + bus("OUT", COLUMNS) + ["VDDL", "VWL", "VSS", "sram_periphery"])
+                 + [buffered("SAE")] + bus("OUT", COLUMNS)
+                 + ["VDDL", "VWL", "VNEG_RAIL", "VGATE", "VSS", "sram_periphery"])
     lines += wrap("Xper", periphery)
     return lines + [".ends bleta_top", ""]
 

@@ -162,9 +162,9 @@ def test_curve_names_cover_every_sweep():
 
 def test_top_ports_follow_interface():
     ports = deck.top_ports()
-    assert len(ports) == 2 + 32 + 32 + 4 + 16 + 32 + 16 + 16 + 1 + 16 + 5
+    assert len(ports) == 2 + 32 + 32 + 4 + 16 + 32 + 16 + 16 + 1 + 16 + 6
     assert ports[:3] == ["force", "sense", "bl0"]
-    assert ports[-5:] == ["vdd_supply", "vddh_supply", "vddc", "vwl", "0"]
+    assert ports[-6:] == ["vdd_supply", "vddh_supply", "vddc", "vwl", "vneg_supply", "0"]
 
 
 def test_write_stress_levels():
@@ -246,7 +246,8 @@ def test_logic_nodes_start_at_the_netlist_levels(metric):
     for port, high in levels.items():
         assert (hints.get(f"v({port})") == "{vdd}") == high
     for row in range(16):
-        assert (f"v(xtop.xper.xwl{row}.in_n)" in hints) == (not levels[f"wlin{row}"])
+        assert (f"v(xtop.xper.xwl{row}.in_b)" in hints) == (not levels[f"wlin{row}"])
+        assert (f"v(xtop.xper.gate_n{row})" in hints) == levels[f"wlin{row}"]
 
 
 @pytest.mark.parametrize("metric", ["srrv", "wwtv"])
