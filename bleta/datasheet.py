@@ -502,6 +502,14 @@ pads carry diode clamps, and a high-resistance poly resistor of about 2.2 kOhm s
 SENSE. Level shifters drive the gates from 0 V to VDDH, and the select logic opens every old path
 before it makes a new one.
 
+Each row of the array has a word-line boost shifter and driver. A two-stage shifter on a supply
+slightly below ground, VNEG, turns the row select into a gate swing from VNEG to VWL, and a
+thick-oxide pfet pulls the selected word-line up to VWL. The word-line then follows VWL from 0.3 V
+to VDD + 0.4 V, so WWTV can be swept from near 0 V and the word-line read retention voltage (WRRV)
+can be measured by boosting the word-line above VDD. An unselected word-line is held at 0 V by a
+thick-oxide nfet whatever VWL is. The cells' access gates see VWL up to 2.38 V, as on the test chip
+of the reference paper.
+
 Every figure in this datasheet is marked with the netlist it ran on: S (schematic), E (extracted),
 M (model) or F (the select logic routed by the stock flow). A figure names its run, and the runs are listed at the end. In every transistor run
 here `mux_slice`, both trees and the level shifters of eight bit-lines, is extracted from its
@@ -526,7 +534,9 @@ clamps, the sense resistor and the SRAM load have no layout and run on their sch
 | supply | minimum | typical | maximum | use |
 |---|---|---|---|---|
 | VDD | 1.62 V | 1.8 V | 1.98 V | select logic, level-shifter inputs, array |
-| VDDH | 4.5 V | 5.0 V | 5.5 V | switch gates and pad clamps |
+| VDDH | 4.5 V | 5.0 V | 5.5 V | switch gates, pad clamps and the row shifters' deep n-well |
+| VWL | 0 V | VDD | VDD + 0.4 V (2.38 V at most) | word-line high level, swept in WWTV and WRRV |
+| VNEG | -0.5 V | -0.3 V | 0 V | row shifters' low level, sinks tens of picoamperes at idle |
 | VSS | 0 V | 0 V | 0 V | ground and substrate |
 
 ## Operating ranges
@@ -539,17 +549,24 @@ clamps, the sense resistor and the SRAM load have no layout and run on their sch
 | SMU cable capacitance | up to 150 pF on each lead (45 degrees of Kelvin loop margin at every corner) |
 | select dead time | 4 clocks between breaking a path and making the next |
 
+VNEG must be driven at all times, at 0 V when no boost sweep runs. Left open, it charges up from
+the deep n-well's leakage and the selected row loses its drive. With VNEG at 0 V the word-line
+follows VWL only from about 0.4 V upward, so hold VNEG at -0.3 V or lower for a WWTV sweep that
+starts near 0 V.
+
 ## Power-up order
 
 1. Ramp VDDH first. The pad clamps and the level shifters need it before any pad is driven.
-2. Ramp VDD while rst_n is held low. Reset turns every level shifter off, and with VDD ahead of
-   VDDH no switch turns on either.
-3. Release rst_n once VDD is valid.
-4. Make a path while the array's precharge holds the bit-line, and start a read or write stress only
+2. Bring VNEG to its level. The row shifters' isolated p-wells sit on VNEG inside a deep n-well
+   on VDDH.
+3. Ramp VDD and VWL while rst_n is held low and every row select is low. Reset turns every level
+   shifter off, and with VDD ahead of VDDH no switch turns on either.
+4. Release rst_n once VDD is valid.
+5. Make a path while the array's precharge holds the bit-line, and start a read or write stress only
    after busy falls.
-5. Keep the SMU in local sense until the path is made and the sense lead has charged (about 20 us
+6. Keep the SMU in local sense until the path is made and the sense lead has charged (about 20 us
    for the first path after power-up, 5 us after), then switch to Kelvin sense.
-6. End the stress and let the precharge hold the line before you break the path, because the
+7. End the stress and let the precharge hold the line before you break the path, because the
    falling switch gates can pull a floating line down by up to about 1 V.
 """
 

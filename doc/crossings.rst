@@ -164,3 +164,25 @@ A first set of crossing runs, with the force nfet at 10.5 by 2 um, gave 2.96 kOh
 resistance at ss_hot_high. The force nfet was widened to 12 by 2 um and the case became the
 project row ``path_resistance_hot``. That set also found the lshift bench without its leaf cells
 (design review case A1).
+
+Word-line boost shifter
+-----------------------
+
+The wlshift bench ran at the five crossings with VNEG at -0.5, -0.3 and 0 V (``signoff sim
+signoff/crossing.toml wlshift --at vneg=-0.5,-0.3,0`` on the circuit of commit 12edad6, on
+2026-12-24). The shifter flipped on every edge at every crossing, within 3.4 to 6.5 ns, and the
+unselected word-line stayed below 3 uV. With VNEG at -0.3 V or lower the selected word-line
+followed VWL within 0.29 mV from 0.3 V upward (worst at ss_cold_passives_low), against the
+project's 10 mV. With VNEG at 0 V it could not follow VWL near 0.3 V at the cold crossings
+(132 mV at ff_cold_low, 158 mV at ss_cold_passives_low), as at the specification's corners, which
+is why the datasheet asks for VNEG at -0.3 V or lower in a sweep that starts near 0 V.
+
+=======================  ==============  ==============  ===========  =========
+Crossing                 track, -0.3 V   track, 0 V      unselected   flip
+=======================  ==============  ==============  ===========  =========
+fs_hot                   0.0017 mV       0.29 mV         0.5 uV       5.5 ns
+ff_cold_low              0.038 mV        131.8 mV        0.008 uV     3.9 ns
+ss_hot_high              0.054 mV        14.2 mV         0.6 uV       4.6 ns
+ss_cold_passives_low     0.29 mV         157.9 mV        0.01 uV      5.1 ns
+ff_hot_passives_high     0.045 mV        9.7 mV          3.0 uV       3.6 ns
+=======================  ==============  ==============  ===========  =========

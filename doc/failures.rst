@@ -274,3 +274,24 @@ Start conditions of the sweep through the path model
 ``bl_mux`` only its source touches the VDDH rail, and with KLU ngspice cannot set an initial
 condition on a node that has no diagonal matrix element. The model view now leaves that rail out
 of its start conditions (commit 4090501); the transistor views are unchanged.
+
+Deep n-well junction with no series resistance
+----------------------------------------------
+
+The first row shifter modelled its isolated p-well with the kit's parasitic p-well to deep n-well
+diode. In the wlshift bench at tt its branch carried 5 pA, yet the VNEG source reported 3 uA, and
+the source currents of the bench no longer summed to zero. The idle bench then read 36.9 uA from
+VNEG. The parasitic model's series resistance is 0.9 nOhm per square micrometre, so the diode puts
+a conductance of about 1e11 S between two driven rails, and ngspice's current balance at those
+nodes is lost in rounding. A 1 kOhm well resistance in series did not help. The p-well junction is
+now the kit's n-over-p junction diode (diode_pw2nd_05v5) with rs_int=0, as in the pad clamps,
+whose saturation current is about 190 times higher, so the VNEG leakage stands pessimistic. The
+VNEG current at idle is 0.049 nA at tt (idle bench on commit 12edad6 with this diode).
+
+Start condition on a subcircuit port
+------------------------------------
+
+The first sweep decks with the new row drivers stopped at their ``.ic`` lines. They named the
+shifter output as ``xsh3.gate_n``, but GATE_N is a port of ``wl_shifter``, so the node is the
+periphery's net ``gate_n3`` and the shifter has no inner node of that name. The deck writer now
+names the periphery net, and a pytest case checks the name.
