@@ -93,7 +93,7 @@ echo "wl_off_mv = $&wl_off_mv"
 destroy all
 
 * Flip the selected row twice, at VWL = VDD + 0.4 V and at VDD
-tran 0.2n 1.6u
+tran 0.2n 1.6u 0 0.2n
 let half = vdd_value / 2
 let wl_high1 = 0.9 * vwl_top
 let wl_high2 = 0.9 * vdd_value

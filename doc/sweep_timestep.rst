@@ -412,3 +412,13 @@ BLC   0.1020 V      0.1015 V      0.5 mV
 ====  ============  ============  ======
 
 The run at 0.5 us took 108 s of CPU against 66 s at 1 us.
+
+Boost shifter flips
+-------------------
+
+The ``wl_shifter_flips`` row rests on the row shifter's latch. The wlshift bench was run at
+fs_cold and sf_hot with VNEG at -0.5 and 0 V, once at its 0.2 ns maximum step and once at 0.1 ns
+(``signoff sim signoff/bleta.toml wlshift --corner sf_hot,fs_cold --at vneg=-0.5,0`` on the
+circuit of commit 12edad6, the second run with the step edited by hand). Every edge flipped in
+both runs (``flip_failures`` 0), and no edge time moved by more than 0.06 ns (the slowest edge,
+sf_hot with VNEG at 0 V, 5.857 ns against 5.915 ns).
