@@ -36,8 +36,12 @@ bench runs with the slice extracted from that layout, wiring capacitance include
 
 ## Using the IP
 
-- VDDH ramps first, and the select logic stays in reset until VDD is valid; reset turns every
-  level shifter off. With VDD leading VDDH no switch turns on either (row `vdd_first_switches`).
+- VDDH ramps first, then VNEG, then VDD and VWL, and the select logic stays in reset until VDD is
+  valid; reset turns every level shifter off and holds every row off. With VDD leading VDDH no
+  switch turns on either (row `vdd_first_switches`).
+- VNEG, the row shifters' low level (-0.5 to 0 V, -0.3 V nominal), must always be driven, at 0 V
+  when no boost sweep runs. Left open it charges up from the deep n-well's leakage and the
+  selected row loses its drive. Hold it at -0.3 V or lower for a WWTV sweep that starts near 0 V.
 - Make a path while the array's precharge still holds the bit-line, and start a read or write
   stress only once the select has finished (`busy` low). The switch gates kick a floating line at
   the make.
@@ -145,6 +149,29 @@ ss_cold, 1787.1 mV at ff_hot, 601.0 mV at fs_cold and 1513.5 mV at sf_hot; WWTV 
 695.6, 592.7, 774.1, 524.7 and 679.6 mV. The largest sense cable that keeps 45 degrees of margin is
 200 pF at tt, ss_cold and ff_hot, 300 pF at fs_cold and 150 pF at sf_hot (run B). The crossings of
 the corners' ranges are in the note "Crossing runs".
+
+## Word-line boost shifter
+
+Each row of the array has `wl_shifter` and `wl_boost_driver` (xschem leaves in `schematic/`) in
+place of a plain word-line driver. The shifter's first stage, input pfets on VDD over a
+cross-coupled nfet pair on VNEG, turns the 0 to VDD row select into VNEG to VDD. Its second stage,
+input nfets on VNEG under a cross-coupled pfet latch on VWL, gives GATE_N, which swings from VNEG
+(row selected) to VWL (row off). The gates of both stages' input devices swing to VNEG, so every
+off nfet on VNEG sits at VGS = 0. The driver's thick-oxide pfet pulls the selected word-line up to
+VWL, and its thick-oxide nfet, gated from VDD by the row's inverse select, holds an unselected
+word-line at 0 V whatever VWL is. Every nfet on VNEG sits in an isolated p-well tied to VNEG inside
+a deep n-well on VDDH, and both junctions and their leakage are in the netlist. Every device that
+sees more than 1.98 V is thick-oxide, while the cells' access gates see VWL up to 2.38 V, as on the
+reference paper's test chip.
+
+The bench `wlshift` holds one selected and one unselected row, each loaded with 16 cells and the
+array's word-line wire. It sweeps VWL in DC from 0 V to VDD + 0.4 V and then flips the selected row
+at VWL = VDD + 0.4 V and at VDD. With VNEG at -0.3 V the selected word-line stays within 1.72 mV
+of VWL from 0.3 V upward at sf_hot, the worst corner, and the unselected one within 6 uV of 0 V
+at VNEG -0.5 V and 0 V. Every edge flips within 6 ns at every corner (`signoff sim
+signoff/bleta.toml wlshift` at the five corners on commit 12edad6). With VNEG at 0 V the word-line
+follows VWL only from about 0.4 V upward (349 mV short at VWL = 0.38 V at sf_hot). The crossings
+are in the note "Crossing runs".
 
 ## Path model
 
