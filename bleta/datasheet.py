@@ -505,10 +505,10 @@ before it makes a new one.
 Each row of the array has a word-line boost shifter and driver. A two-stage shifter on a supply
 slightly below ground, VNEG, turns the row select into a gate swing from VNEG to VWL, and a
 thick-oxide pfet pulls the selected word-line up to VWL. The word-line then follows VWL from 0.3 V
-to VDD + 0.4 V, so WWTV can be swept from near 0 V and the word-line read retention voltage (WRRV)
-can be measured by boosting the word-line above VDD. An unselected word-line is held at 0 V by a
-thick-oxide nfet whatever VWL is. The cells' access gates see VWL up to 2.38 V, as on the test chip
-of the reference paper.
+to VDD + 0.4 V, so WWTV can be swept from near 0 V and the word-line can be boosted above VDD for
+the word-line read retention voltage (WRRV). The WRRV sweep mode itself is not built yet. An
+unselected word-line is held at 0 V by a thick-oxide nfet whatever VWL is. The cells' access gates
+see VWL up to 2.38 V, as on the test chip of the reference paper.
 
 Every figure in this datasheet is marked with the netlist it ran on: S (schematic), E (extracted),
 M (model) or F (the select logic routed by the stock flow). A figure names its run, and the runs are listed at the end. In every transistor run
@@ -535,8 +535,8 @@ clamps, the sense resistor and the SRAM load have no layout and run on their sch
 |---|---|---|---|---|
 | VDD | 1.62 V | 1.8 V | 1.98 V | select logic, level-shifter inputs, array |
 | VDDH | 4.5 V | 5.0 V | 5.5 V | switch gates, pad clamps and the row shifters' deep n-well |
-| VWL | 0 V | VDD | VDD + 0.4 V (2.38 V at most) | word-line high level, swept in WWTV and WRRV |
-| VNEG | -0.5 V | -0.3 V | 0 V | row shifters' low level, sinks tens of picoamperes at idle |
+| VWL | 0 V | VDD | VDD + 0.4 V (2.38 V at most) | word-line high level, swept in WWTV |
+| VNEG | -0.5 V | -0.3 V | 0 V | row shifters' low level, which sinks the junction leakage of their isolated p-wells |
 | VSS | 0 V | 0 V | 0 V | ground and substrate |
 
 ## Operating ranges

@@ -168,8 +168,8 @@ The bench `wlshift` holds one selected and one unselected row, each loaded with 
 array's word-line wire. It sweeps VWL in DC from 0 V to VDD + 0.4 V and then flips the selected row
 at VWL = VDD + 0.4 V and at VDD. With VNEG at -0.3 V the selected word-line stays within 1.72 mV
 of VWL from 0.3 V upward at sf_hot, the worst corner, and the unselected one within 6 uV of 0 V
-at VNEG -0.5 V and 0 V. Every edge flips within 6 ns at every corner (`signoff sim
-signoff/bleta.toml wlshift` at the five corners on commit 12edad6). With VNEG at 0 V the word-line
+at VNEG -0.5 V and 0 V. Every edge flips within 6.4 ns at every corner (`signoff sim
+signoff/bleta.toml wlshift` at the five corners on commit 1877049). With VNEG at 0 V the word-line
 follows VWL only from about 0.4 V upward (349 mV short at VWL = 0.38 V at sf_hot). The crossings
 are in the note "Crossing runs".
 
