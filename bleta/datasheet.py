@@ -254,13 +254,17 @@ def meets(row, value):
 
 
 def collect(runs, rows):
-    """Values of each spec row over the runs, later runs replacing earlier ones at a corner."""
+    """Values of each spec row over the runs: at a corner, the worst of a run's values (its mismatch
+    samples, for one), and later runs replacing earlier ones."""
     by_row = {}
     for run in runs:
+        per_corner = {}
         for value in run.values:
             if value.row not in rows:
                 raise DatasheetError(f"{run.folder}: row {value.row!r} is not in the configuration")
-            by_row.setdefault(value.row, {})[value.corner] = (value, run)
+            per_corner.setdefault((value.row, value.corner), []).append(value)
+        for (name, corner), values in per_corner.items():
+            by_row.setdefault(name, {})[corner] = (worst_value(values, rows[name]), run)
     return by_row
 
 
@@ -575,6 +579,7 @@ def results_section(collected, rows, corners):
     names = list(corners)
     body = []
     missing = []
+    unmet = []
     for row in rows.values():
         if row.name not in collected:
             missing.append(row)
@@ -591,6 +596,8 @@ def results_section(collected, rows, corners):
         if judged:
             worst = worst_value(judged, row)
             state = "met" if meets(row, worst.value) else "not met"
+            if state == "not met":
+                unmet.append((row, worst, entries[worst.corner][1]))
             if row.stretch:
                 state += ", stretch"
             verdict = f"{worst.corner} ({state})"
@@ -604,6 +611,12 @@ def results_section(collected, rows, corners):
             "names the worst corner against the limit, among the corners that the row names where it "
             "names any. The figures at the other corners are given for information.", "",
             table(["row", "limit"] + names + ["worst"], body)]
+    if unmet:
+        text += ["", "These rows are not met in the runs of this datasheet:", ""]
+        for row, worst, run in unmet:
+            goal = "stretch goal" if row.stretch else "limit"
+            text.append(f"- {row.name} ({row.about}): {number(worst.value)} {row.unit} at {worst.place} in "
+                        f"{run.name()}, against the {goal} of {row.limit_text}; not met.".replace("  ", " "))
     if missing:
         text += ["", "These rows of the specification are not in the runs of this datasheet:", ""]
         text += [f"- {row.name}: {row.about}" for row in missing]

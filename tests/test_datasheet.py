@@ -358,3 +358,32 @@ def test_results_judge_only_the_row_corners(tmp_path, order):
                                      {"ff_hot": {}, "sf_hot": {}})
     assert "at most 0.5 nA at ff_hot" in text
     assert "| ff_hot (met, stretch) |" in text
+
+
+MISMATCH_ROW = datasheet.SpecRow("srrv_match_mismatch", "srrv.diff_mv", "as srrv_match, with local mismatch", "mV",
+                                 None, 10.0, False, ("tt",))
+MISMATCH_TABLE = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+                  "| as srrv_match, with local mismatch | at most 10 | 1082.6 | mV | tt sample 4 | 0.53 | 1082.6 | missed |\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_results_keep_the_worst_sample_and_list_it_as_not_met(tmp_path, order):
+    print(f"results: the failing one of three mismatch samples at tt is shown and listed, order {order}")
+    lines = ["srrv_match_mismatch,tt sample 3,0.53,mV,schematic", "srrv_match_mismatch,tt sample 4,1082.6,mV,schematic",
+             "srrv_match_mismatch,tt sample 5,1.18,mV,schematic"][::order]
+    values = "row,where,value,unit,netlist\n" + "\n".join(lines) + "\n"
+    rows = {"srrv_match_mismatch": MISMATCH_ROW}
+    run = datasheet.read_run(make_run(tmp_path, values=values, table=MISMATCH_TABLE), "A")
+    datasheet.check_against_table(run, rows)
+    text = datasheet.results_section(datasheet.collect([run], rows), rows, {"tt": {}})
+    assert "| 1082.6 S (A) | tt (not met) |" in text
+    assert "(sample 4)" in text
+    assert "- srrv_match_mismatch (as srrv_match, with local mismatch): 1082.6 mV at tt sample 4 in run A" in text
+
+
+def test_results_list_no_row_as_not_met_when_all_are_met(tmp_path):
+    print("results: no not-met list when every row is met")
+    run = datasheet.read_run(make_run(tmp_path), "A")
+    rows = {"voltage_error": MAX_ROW}
+    text = datasheet.results_section(datasheet.collect([run], rows), rows, {"tt": {}, "sf_hot": {}})
+    assert "not met" not in text
