@@ -225,8 +225,9 @@ Review of the word-line boost shifter
 -------------------------------------
 
 A review of the boost-shifter plan, by reading and hand calculation, found four faults, B1 to B4.
-Each is fixed as below, except the WRRV bench, which is not built yet. Run J is the clean-clone
-CI run of commit 20a5441 (2026-12-24).
+Each is fixed as below, except the WRRV bench, which is not built yet. The clean-clone CI runs
+found one more, B5, which is not fixed. Run J is the clean-clone CI run of commit 20a5441
+(2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +269,9 @@ CI run of commit 20a5441 (2026-12-24).
        states it and the power-up order (VDDH, then VNEG, then VDD and VWL).
      - row ``function_vneg_zero`` (the function run with VNEG at 0 V) and the idle row
        ``idle_vneg`` (run J)
+   * - B5
+     - With the row drivers, SRRV of r0c0 (BL, mismatch sample 4) differs by 1082.6 mV between
+       tree and direct probing.
+     - blocks ``srrv_match_mismatch``
+     - Not fixed; cause not found (design failure notes).
+     - pending row ``srrv_match_mismatch``

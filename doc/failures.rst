@@ -295,3 +295,17 @@ The first sweep decks with the new row drivers stopped at their ``.ic`` lines. T
 shifter output as ``xsh3.gate_n``, but GATE_N is a port of ``wl_shifter``, so the node is the
 periphery's net ``gate_n3`` and the shifter has no inner node of that name. The deck writer now
 names the periphery net, and a pytest case checks the name.
+
+SRRV mismatch sample 4 with the row drivers
+-------------------------------------------
+
+Since the word-line boost shifter and driver went into every row, ``srrv_match_mismatch`` is not
+met: in mismatch sample 4 at tt the BL side of cell r0c0 flips at a cell supply of 0.126 V through
+the tree and at 1.209 V by direct probing, 1082.6 mV apart against 10 mV. The clean-clone CI run
+of commit 20a5441 and that of commit fec7f37 (run K of the README) gave the same figure. The other
+cells of sample 4 and every cell of samples 1, 2, 3 and 5 agree within 1.2 mV. The new periphery
+changes the mismatch draw of every sample, since the kit draws it in netlist order. Read from run
+K's sweep report: the direct flip of r0c0 falls at the supply where r12c0, on the same bit-line
+pair, flips (margins of 590.9 mV through the tree and 591.1 mV directly). That pattern fits a
+neighbour's flip carrying the measured cell within one step, as in "SRRV sweep carried by a
+neighbour's flip", but no run has tested it, and the cause is not found. The row stays in the pending list with this figure.

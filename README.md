@@ -58,82 +58,81 @@ bench runs with the slice extracted from that layout, wiring capacitance include
 
 ## Results
 
-Every figure below comes from a run with `mux_slice` extracted from its layout (wiring
-capacitance) and every other cell on its schematic, except the two lshift rows, whose bench holds
-the level shifter and its switches on their schematics. signoff labels such runs "schematic",
-since the pad clamps, the sense resistor and the SRAM array and periphery have no layout. Runs F and B
-are of 2026-12-23, run N of 2026-12-24:
+Every figure below comes from run K, except the cells that name run B. Each run has `mux_slice`
+extracted from its layout (wiring capacitance) and every other cell on its schematic, except the
+two lshift rows, whose bench holds the level shifter and its switches on their schematics. signoff
+labels such runs "schematic", since the pad clamps, the sense resistor, the row drivers and the
+SRAM array and periphery have no layout.
 
-- F: `.ci/run` on a clean clone of commit f4e6fc5, whose `signoff run signoff/bleta.toml` ended
-  SIGNOFF OPEN with only the six rows of the pending list that are not built open; its idle
-  currents at the corners other than tt and its func bit-line extremes are read from the logs of
-  that run's benches. The same on commit 425895f, whose circuit and benches are those of f4e6fc5,
-  gave every figure the same to the last digit.
+- K: `.ci/run` on a clean clone of commit fec7f37 (the circuit of every row, the word-line boost
+  shifter and driver in each row) with an empty HOME, on 2026-12-24: exit 0, 291.3 CPU-minutes
+  (52 minutes on 8 cores). `signoff run signoff/slice.toml` ended SIGNOFF PASS, and `signoff run
+  signoff/bleta.toml` ended SIGNOFF OPEN with 38 of 39 rows and 4 of 4 planted faults: the one
+  open row is `srrv_match_mismatch`, which is not met and stands in the pending list. The run then
+  made the path model and the datasheet; the committed `doc/datasheet.md` and its plots are the
+  ones it built, where it is run A. The idle current at the corners other than tt, the func
+  bit-line extremes, the SRRV and WWTV margins and the largest sense cable are read from the logs
+  of its benches.
 - B: `signoff sim signoff/bleta.toml BENCH --corner tt,ss_cold,ff_hot,fs_cold,sf_hot` for leak,
-  rpath and lshift on commit 467e198, whose circuit and benches for these rows are those of this
-  commit, where F judges only one corner.
-- N: `signoff sim signoff/bleta.toml noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --out
-  build/h3/noise` on commit 7107c63.
-- G: `.ci/run` on a clean clone of commit d74c5cf with an empty HOME, on 2026-12-24. Its
-  `signoff run signoff/bleta.toml` ended SIGNOFF PASS with 34 of 34 rows and 4 of 4 planted faults,
-  and every figure that F and B also hold was the same to the last digit. The run itself failed at
-  its last step, `make datasheet`, which did not accept the mark "configured" that signoff gives the
-  flow's figures. That was mended in the next commit, and `make datasheet` on the same run folder
-  then built the datasheet.
-- H: `.ci/run` on a clean clone of commit 1bf1f72 with an empty HOME, on 2026-12-24: exit 0, both
-  `signoff run`s SIGNOFF PASS (the whole circuit with 34 of 34 rows and 4 of 4 planted faults, the
-  slice with its two), every figure the same to the last digit as in G, then `make model` and
-  `make datasheet`.
-- I: `.ci/run` on a clean clone of commit a3f0e2d with an empty HOME, on 2026-12-24: exit 0, both
-  `signoff run`s SIGNOFF PASS as in H, every row's figure the same to the last digit as in H, and
-  the ierr bench's SMU shortfall printed for the error budget. The committed `doc/datasheet.md`
-  and its plots are the ones this run built.
+  rpath and lshift on commit 467e198, for the corners that run K does not judge. These benches
+  hold the multiplexer and its level shifters alone, with no array or row driver, and the
+  circuits they run have changed since only in a schematic comment. At the corners that K judges,
+  K gave the same figures.
 
-| row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | run |
-|---|---|---|---|---|---|---|---|
-| function: read errors through the periphery and the multiplexer | 0 | 0 | 0 | 0 | 0 | 0 | F |
-| off leakage into the selected path (leak) | 2 nA at ff_hot | 0.029 nA | 0.0073 nA | 0.432 nA | 0.089 nA | 0.629 nA | B |
-| the same, stretch | 0.5 nA at ff_hot |  |  | 0.432 nA |  |  | F |
-| bit-line voltage error at 50 uA (verr) | 2 mV | 0.0032 | 0.0037 | 0.0036 | 0.0025 | 0.0058 | F |
-| current error, 1 to 100 uA (ierr) | 1 % | 0.0093 | 0.0091 | 0.0428 | 0.0083 | 0.0716 | F |
-| force-path resistance, 0 to 1.98 V (rpath) | 3 kOhm at ss_cold | 1.42 | 1.76 | 1.46 | 1.03 | 2.37 | B |
-| the same at 85 C and VDD 1.98 V, project row | 3 kOhm at ss_cold | 1.84 | 2.58 | 1.46 | 1.54 | 2.37 | B |
-| SRRV tree against direct (srrv) | 10 mV | 2.6 | 2.5 | 1.8 | 2.1 | 0.5 | F |
-| SRRV tree against direct, five mismatch samples | 10 mV at tt | 0.5 to 1.8 |  |  |  |  | F |
-| WWTV tree against direct (wwtv) | 10 mV | 1.6 | 0.5 | 2.8 | 1.3 | 1.2 | F |
-| WWTV tree against direct, five mismatch samples | 10 mV at tt | 1.1 to 3.0 |  |  |  |  | F |
-| smallest conducted resistance between old and new path (bbm) | 1 MOhm | 5.19 | 5.69 | 5.60 | 3.90 | 7.71 | F |
-| idle current, all supplies (idle) | 200 nA at tt | 1.96 nA | 0.765 nA | 75.0 nA | 0.808 nA | 63.9 nA | F |
-| added bit-line load, stretch (cload) | 30 fF | 13.5 | 13.0 | 16.1 | 13.1 | 16.8 | F |
-| level-shifter pull-down margin (lshift), schematic | 2 at fs_cold | 23.1 | 20.1 | 25.1 | 11.2 | 28.7 | B |
-| switch turn-off (lshift), schematic | 100 ns at sf_hot | 4.4 ns | 5.3 ns | 4.1 ns | 4.8 ns | 5.4 ns | B |
-| sense-resistor noise at the SMU sense input, rms over 1 Hz to 55 kHz (noise), project row | 20 uV | 1.25 | 1.24 | 1.29 | 1.23 | 1.32 | N, G |
-| Kelvin loop phase margin, 100 pF cables, set point VDD (kelvin) | 45 deg | 62.3 | 60.1 | 62.3 | 66.7 | 56.5 | F |
-| complementary bit-line in write stress (wwtv) | 5 mV | 2.81 | 1.78 | 4.42 | 2.27 | 2.20 | F |
-| named cells that cannot be written (wwtv) | 0 | 0 | 0 | 0 | 0 | 0 | F |
-| named cells with no SRRV flip (srrv) | 0 | 0 | 0 | 0 | 0 | 0 | F |
-| shifters on after VDD leads VDDH (vdd_first) | 0 | 0 | 0 | 0 | 0 | 0 | F |
-| switches on after reset (func) | 0 | 0 | 0 | 0 | 0 | 0 | F |
-| FORCE away from the set point with no path made (func) | 200 mV | 54.1 | 48.7 | 59.5 | 48.7 | 48.7 | F |
-| bit-lines outside -0.1 V to VDD + 0.1 V (func) | 0 | 0 | 0 | 0 | 0 | 0 | F |
-| highest and lowest bit-line in func, for the row above |  | 1.853, -0.035 V | 1.674, -0.038 V | 2.034, -0.036 V | 1.678, -0.024 V | 1.660, -0.042 V | F |
-| cells without a full level at idle (idle) | 0 | 0 | 0 | 0 | 0 | 0 | F |
-| path model resistance against the transistors, 0 to 1.98 V (model) | 10 % | 0.093 | 0.383 | 0.070 | 0.053 | 0.253 | G |
-| path model leakage against the transistors, project row (model) | 10 % | 0.61 | 1.84 | 1.17 | 0.45 | 5.26 | G |
-| path model bit-line load against the transistors, project row (model) | 10 % | 2.42 | 1.29 | 5.39 | 1.08 | 5.62 | G |
-| path model force resistance at 85 C and 1.98 V, project row (model) | 3 kOhm at ss_cold |  | 2.573 |  |  |  | G |
-| failures of the logic bench on the path model (logic) | 0 | 0 |  |  |  |  | G |
-| unknown outputs after reset, Icarus (logic) | 0 | 0 |  |  |  |  | G |
-| routing, antenna and electrical violations after the stock flow (flow) | 0 | 0 |  |  |  |  | G |
-| worst setup slack at the flow's slow and fast corners, 5 % derate (flow) | 0 ns | 65.50 ns |  |  |  |  | G |
-| worst hold slack at the flow's slow and fast corners, 5 % derate (flow) | 0 ns | 0.187 ns |  |  |  |  | G |
+| row | limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|---|
+| function: read errors through the periphery and the multiplexer | 0 | 0 | 0 | 0 | 0 | 0 |
+| the same with VNEG at 0 V (func), project row | 0 at tt | 0 |  |  |  |  |
+| off leakage into the selected path (leak) | 2 nA at ff_hot | 0.029 nA (B) | 0.0073 nA (B) | 0.432 nA | 0.089 nA (B) | 0.629 nA (B) |
+| the same, stretch | 0.5 nA at ff_hot |  |  | 0.432 nA |  |  |
+| bit-line voltage error at 50 uA (verr) | 2 mV | 0.0032 | 0.0037 | 0.0036 | 0.0025 | 0.0058 |
+| current error, 1 to 100 uA (ierr) | 1 % | 0.0093 | 0.0091 | 0.0428 | 0.0083 | 0.0716 |
+| force-path resistance, 0 to 1.98 V (rpath) | 3 kOhm at ss_cold | 1.42 (B) | 1.76 | 1.46 (B) | 1.03 (B) | 2.37 (B) |
+| the same at 85 C and VDD 1.98 V, project row | 3 kOhm at ss_cold | 1.84 (B) | 2.58 | 1.46 (B) | 1.54 (B) | 2.37 (B) |
+| SRRV tree against direct (srrv), mV | 10 mV | 2.7 | 0.8 | 1.0 | 2.1 | 0.3 |
+| SRRV tree against direct, five mismatch samples | 10 mV at tt | **not met**: 1082.6 mV in sample 4 (cell r0c0, BL side, flips at a cell supply of 0.126 V through the tree and 1.209 V direct); 0.53 to 1.18 mV in the other four |  |  |  |  |
+| WWTV tree against direct (wwtv), mV | 10 mV | 1.3 | 0.5 | 2.8 | 1.1 | 1.2 |
+| WWTV tree against direct, five mismatch samples, mV | 10 mV at tt | 1.5 to 2.8 |  |  |  |  |
+| smallest conducted resistance between old and new path (bbm), MOhm | 1 MOhm | 5.19 | 5.69 | 5.60 | 3.90 | 7.71 |
+| idle current, all supplies (idle) | 200 nA at tt | 2.06 nA | 0.770 nA | 83.8 nA | 0.813 nA | 78.5 nA |
+| the part of it from VNEG (idle), project row | 20 nA | 0.049 nA | 0.0022 nA | 3.87 nA | 0.0010 nA | 6.78 nA |
+| added bit-line load, stretch (cload), fF | 30 fF | 13.5 | 13.0 | 16.1 | 13.1 | 16.8 |
+| level-shifter pull-down margin (lshift), schematic | 2 at fs_cold | 23.1 (B) | 20.1 (B) | 25.1 (B) | 11.2 | 28.7 (B) |
+| switch turn-off (lshift), schematic | 100 ns at sf_hot | 4.4 ns (B) | 5.3 ns (B) | 4.1 ns (B) | 4.8 ns (B) | 5.4 ns |
+| sense-resistor noise at the SMU sense input, rms over 1 Hz to 55 kHz (noise), uV, project row | 20 uV | 1.25 | 1.24 | 1.29 | 1.23 | 1.32 |
+| Kelvin loop phase margin, 100 pF cables, set point VDD (kelvin), degrees | 45 deg | 62.3 | 60.1 | 62.3 | 66.7 | 56.5 |
+| complementary bit-line in write stress (wwtv), mV | 5 mV | 2.81 | 1.78 | 4.42 | 2.27 | 2.20 |
+| named cells that cannot be written (wwtv) | 0 | 0 | 0 | 0 | 0 | 0 |
+| named cells with no SRRV flip (srrv) | 0 | 0 | 0 | 0 | 0 | 0 |
+| shifters on after VDD leads VDDH (vdd_first) | 0 | 0 | 0 | 0 | 0 | 0 |
+| switches on after reset (func) | 0 | 0 | 0 | 0 | 0 | 0 |
+| FORCE away from the set point with no path made (func), mV | 200 mV | 54.1 | 48.7 | 59.5 | 48.7 | 48.7 |
+| bit-lines outside -0.1 V to VDD + 0.1 V (func) | 0 | 0 | 0 | 0 | 0 | 0 |
+| highest and lowest bit-line in func, for the row above |  | 1.853, -0.035 V | 1.697, -0.037 V | 2.035, -0.036 V | 1.678, -0.024 V | 1.660, -0.040 V |
+| cells without a full level at idle (idle) | 0 | 0 | 0 | 0 | 0 | 0 |
+| selected word-line against VWL, 0.3 V to VDD + 0.4 V, VNEG -0.3 V (wlshift), mV, project row | 10 mV | 0.044 | 0.29 | 0.045 | 0.0060 | 1.72 |
+| unselected word-line, VNEG -0.5 V and 0 V (wlshift), mV, project row | 20 mV at sf_hot, ff_hot |  |  | 0.0030 |  | 0.0055 |
+| shifter edges not at level within 50 ns, VNEG -0.5 V and 0 V (wlshift), project row | 0 at fs_cold, sf_hot |  |  |  | 0 | 0 |
+| path model resistance against the transistors, 0 to 1.98 V (model), % | 10 % | 0.093 | 0.383 | 0.070 | 0.053 | 0.253 |
+| path model leakage against the transistors (model), %, project row | 10 % | 0.61 | 1.84 | 1.17 | 0.45 | 5.26 |
+| path model bit-line load against the transistors (model), %, project row | 10 % | 2.42 | 1.29 | 5.39 | 1.08 | 5.62 |
+| path model force resistance at 85 C and 1.98 V (model), project row | 3 kOhm at ss_cold |  | 2.573 |  |  |  |
+| failures of the logic bench on the path model (logic) | 0 | 0 |  |  |  |  |
+| unknown outputs after reset, Icarus (logic) | 0 | 0 |  |  |  |  |
+| routing, antenna and electrical violations after the stock flow (flow) | 0 | 0 |  |  |  |  |
+| worst setup slack at the flow's slow and fast corners, 5 % derate (flow) | 0 ns | 65.50 ns |  |  |  |  |
+| worst hold slack at the flow's slow and fast corners, 5 % derate (flow) | 0 ns | 0.187 ns |  |  |  |  |
 
-The drawn slice alone (`signoff run signoff/slice.toml` in run F, SIGNOFF PASS): DRC clean, LVS match
+SRRV through the tree does not match direct probing under mismatch: the row is not met, its cause
+is not found, and it stays in `signoff/pending`. The design failure note "SRRV mismatch sample 4
+with the row drivers" holds what is known.
+
+The drawn slice alone (`signoff run signoff/slice.toml` in run K, SIGNOFF PASS): DRC clean, LVS match
 (92 devices, 22 ports), 3936 um2, force-path resistance 1.82 kOhm at ss_cold with resistance and
 capacitance extracted, both planted layout faults caught by LVS.
 
 Six planted faults are patches that signoff applies to a copy of the project, in `tests/faults/`.
-Each was caught in run G:
+Each was caught in run K:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -144,11 +143,12 @@ Each was caught in run G:
 | `slice_level2_force_missing` (slice) | one level-2 force gate left out of the layout | LVS |
 | `tg_force_pfet_gate` (slice) | the force switch pfet gate wired to ON instead of ON_B in the schematic | LVS against the layout |
 
-SRRV margins (VDD minus the flip supply) through the tree, run F: 1697.1 mV at tt, 589.0 mV at
-ss_cold, 1787.1 mV at ff_hot, 601.0 mV at fs_cold and 1513.5 mV at sf_hot; WWTV margins, run F,
-695.6, 592.7, 774.1, 524.7 and 679.6 mV. The largest sense cable that keeps 45 degrees of margin is
-200 pF at tt, ss_cold and ff_hot, 300 pF at fs_cold and 150 pF at sf_hot (run B). The crossings of
-the corners' ranges are in the note "Crossing runs".
+The smallest SRRV margin (VDD minus the flip supply) of the four named cells, through the tree and
+directly, run K: 1697.0 mV at tt, 590.3 mV at ss_cold, 1788.0 mV at ff_hot, 601.0 mV at fs_cold
+and 1513.9 mV at sf_hot; the smallest WWTV margins, run K, 695.5, 592.7, 774.1, 524.7 and
+679.7 mV. The largest sense cable that keeps 45 degrees of margin is 200 pF at tt, ss_cold and
+ff_hot, 300 pF at fs_cold and 150 pF at sf_hot (run K). The crossings of the corners' ranges are
+in the note "Crossing runs".
 
 ## Word-line boost shifter
 
@@ -243,12 +243,12 @@ The rows `model_leakage` and `model_load` bound the leakage and load errors at 1
 conductance at the same time as the transistors but starts to conduct earlier.
 
 `make sweep METRIC=srrv CELL=r3c7 VIEW=model` runs the tree sweep on the schematic slice and then
-the same sweep with the model, labelled model. Run at tt on 2026-12-24 in the clean clone that run
-I left (commit a3f0e2d), it gave 1697.8 mV through the transistors and 1698.0 mV through the model,
+the same sweep with the model, labelled model. Run at tt on 2026-12-24 on commit
+a3f0e2d, before the row drivers, it gave 1697.8 mV through the transistors and 1698.0 mV through the model,
 with 85.6 s and 66.4 s of ngspice CPU time, a ratio of 1.29. The array and its periphery take most
 of the time of such a run, so the model saves little there. With the maximum step halved the
 model's trip points moved by 0.8 and 0.5 mV (note "Time step of the SRRV and WWTV sweeps"). It
-was not run at the other corners.
+was not run at the other corners, nor on the present circuit with the row drivers.
 
 ## Getting started
 
@@ -315,7 +315,8 @@ Where two runs give a row at the same corner, the later one in the list is used.
 folder must hold a `run.txt` with the command, commit and date of the run. `make signoff` and
 `make datasheet-runs` write it, and for a run of your own you can write it with `python3 -m bleta
 record --folder FOLDER "COMMAND"`. A missing or garbled input stops the generator with an error,
-and a specification row that no run holds is listed as not run.
+a specification row that no run holds is listed as not run, and a row that a run misses is
+marked not met in the table and listed in words below it, with its figure, where and run.
 
 The error budget sums the worst corner of each source linearly. Sense-resistor noise is counted
 at three times its rms over 1 Hz to 55 kHz, which is pi/2 times the 35 kHz crossover of the
@@ -324,7 +325,7 @@ SMU's Kelvin loop. The noise bench takes only the resistor's and the clamp's own
 checks the resistor's density at 1 kHz against 4kTR before it prints any figure. The bench SMU's
 own shortfall (set point less sensed voltage, from its finite loop gain) is the one that the ierr
 bench measures at 1 uA and 100 uA with the line at 0.9 V, at most 0.072 and 0.084 mV over the
-corners in run I. It is a property of the bench equipment, not of the IP.
+corners in run K. It is a property of the bench equipment, not of the IP.
 
 ## Corners
 
@@ -353,28 +354,24 @@ note "Crossing runs".
 | model | path model fit and check, transistor and model decks | 15.8 s at tt, counted by the bench in `make model` |
 | kelvin | Kelvin loop gain by AC, set point at VDD, cables 100 pF to 1 nF | 5.5 s at tt |
 | vdd_first | power-up with VDD 20 us ahead of VDDH | 4.6 s at tt |
-| noise | sense-resistor noise at the SMU sense input by .noise, checked against 4kTR | 4.1 s at tt, 14.9 s for the five corners (run N) |
+| noise | sense-resistor noise at the SMU sense input by .noise, checked against 4kTR | 4.1 s at tt |
 | bbm | select sequence through the IP with the co-simulated logic, against a reference copy | 60 s at tt |
 | logic | reset test, path model fit at tt and 40 select changes on the model with the co-simulated logic | 1.6 min |
 | flow | the stock OpenROAD flow on both logic blocks, then timing at the slow and fast corners | 4.7 min on one core |
-| srrv | 16 sweeps of the whole circuit, tree and direct | 9.7 min at tt, 16.2 to 17.1 min for each of the five samples, 8.4 to 9.3 min at the other corners |
-| wwtv | 16 sweeps of the whole circuit, tree and direct | 5.0 min at tt, 5.2 to 6.4 min for each sample, 4.6 to 6.0 min at the other corners |
-| idle | power-up, pattern write and idle average | 4.1 min at tt |
-| func | power-up, 16 writes, 16 reads, 32 reads through the multiplexer | 9.9 min at tt |
+| wlshift | VWL swept in DC with one selected and one unselected row, then flips of the selected row | 11 s at tt |
+| srrv | 16 sweeps of the whole circuit, tree and direct | 9.8 min at tt, 14.1 to 16.4 min for each of the five samples, 8.1 to 9.4 min at the other corners |
+| wwtv | 16 sweeps of the whole circuit, tree and direct | 5.7 min at tt, 5.2 to 5.7 min for each sample, 4.7 to 6.7 min at the other corners |
+| idle | power-up, pattern write and idle average | 3.9 min at tt |
+| func | power-up, 16 writes, 16 reads, 32 reads through the multiplexer | 10.9 min at tt |
 
 The CPU times of the short benches are the user and system time of `signoff sim
 signoff/bleta.toml BENCH --corner tt` on an earlier commit of 2026-12-23, whose benches were the
-same. Those of srrv, wwtv, idle and func are the run times of each ngspice run in run F, from its
-deck's writing to its last output file, with eight runs at once on an 8-core machine, where each
-run kept one core busy. In the whole of run F srrv took about 129 CPU-minutes, wwtv 56, func 51,
-idle 19 and the other benches 11, and `.ci/run` printed 272.5 CPU-minutes in all (37 minutes on 8 cores),
-over the 200 set for CI: the item `ci_cpu_budget` of the pending list gives the attempts. The
-same on commit 425895f printed 246.4 CPU-minutes with four jobs, the number that memory allowed
-while up to five other whole-circuit runs of this work ran beside it, and on commit 29335f7, whose
-benches are those of f4e6fc5 and whose figures were the same to the last digit, 266.2 with eight.
-Run H, with the model, logic, flow and noise benches, two more planted faults, `make model` and
-`make datasheet` added, printed 278.9 CPU-minutes (41 minutes on 8 cores), and run I, with the
-same benches, 304.9 (45 minutes).
+same. Those of wlshift, srrv, wwtv, idle and func are the wall-clock times of each ngspice run in
+run K, from its deck's writing to its last output file; each ngspice run has one thread, and eight
+ran at once on an 8-core machine. In the whole of run K srrv took about 121 minutes, wwtv 56, func
+64 (with its run at VNEG 0 V) and idle 18, and `.ci/run` printed 291.3 CPU-minutes in all (52
+minutes on 8 cores), over the 200 set for CI: the item `ci_cpu_budget` of the pending list gives
+the attempts.
 The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
 crosses over at about 35 kHz, -0.2 to 2.4 V and 150 uA compliance with an anti-windup at both
 limits, and 100 pF on each cable. It runs in local sense until a path is made and the sense lead

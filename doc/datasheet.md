@@ -9,6 +9,14 @@ pads carry diode clamps, and a high-resistance poly resistor of about 2.2 kOhm s
 SENSE. Level shifters drive the gates from 0 V to VDDH, and the select logic opens every old path
 before it makes a new one.
 
+Each row of the array has a word-line boost shifter and driver. A two-stage shifter on a supply
+slightly below ground, VNEG, turns the row select into a gate swing from VNEG to VWL, and a
+thick-oxide pfet pulls the selected word-line up to VWL. The word-line then follows VWL from 0.3 V
+to VDD + 0.4 V, so WWTV can be swept from near 0 V and the word-line can be boosted above VDD for
+the word-line read retention voltage (WRRV). The WRRV sweep mode itself is not built yet. An
+unselected word-line is held at 0 V by a thick-oxide nfet whatever VWL is. The cells' access gates
+see VWL up to 2.38 V, as on the test chip of the reference paper.
+
 Every figure in this datasheet is marked with the netlist it ran on: S (schematic), E (extracted),
 M (model) or F (the select logic routed by the stock flow). A figure names its run, and the runs are listed at the end. In every transistor run
 here `mux_slice`, both trees and the level shifters of eight bit-lines, is extracted from its
@@ -33,7 +41,9 @@ clamps, the sense resistor and the SRAM load have no layout and run on their sch
 | supply | minimum | typical | maximum | use |
 |---|---|---|---|---|
 | VDD | 1.62 V | 1.8 V | 1.98 V | select logic, level-shifter inputs, array |
-| VDDH | 4.5 V | 5.0 V | 5.5 V | switch gates and pad clamps |
+| VDDH | 4.5 V | 5.0 V | 5.5 V | switch gates, pad clamps and the row shifters' deep n-well |
+| VWL | 0 V | VDD | VDD + 0.4 V (2.38 V at most) | word-line high level, swept in WWTV |
+| VNEG | -0.5 V | -0.3 V | 0 V | row shifters' low level, which sinks the junction leakage of their isolated p-wells |
 | VSS | 0 V | 0 V | 0 V | ground and substrate |
 
 ## Operating ranges
@@ -46,17 +56,24 @@ clamps, the sense resistor and the SRAM load have no layout and run on their sch
 | SMU cable capacitance | up to 150 pF on each lead (45 degrees of Kelvin loop margin at every corner) |
 | select dead time | 4 clocks between breaking a path and making the next |
 
+VNEG must be driven at all times, at 0 V when no boost sweep runs. Left open, it charges up from
+the deep n-well's leakage and the selected row loses its drive. With VNEG at 0 V the word-line
+follows VWL only from about 0.4 V upward, so hold VNEG at -0.3 V or lower for a WWTV sweep that
+starts near 0 V.
+
 ## Power-up order
 
 1. Ramp VDDH first. The pad clamps and the level shifters need it before any pad is driven.
-2. Ramp VDD while rst_n is held low. Reset turns every level shifter off, and with VDD ahead of
-   VDDH no switch turns on either.
-3. Release rst_n once VDD is valid.
-4. Make a path while the array's precharge holds the bit-line, and start a read or write stress only
+2. Bring VNEG to its level. The row shifters' isolated p-wells sit on VNEG inside a deep n-well
+   on VDDH.
+3. Ramp VDD and VWL while rst_n is held low and every row select is low. Reset turns every level
+   shifter off, and with VDD ahead of VDDH no switch turns on either.
+4. Release rst_n once VDD is valid.
+5. Make a path while the array's precharge holds the bit-line, and start a read or write stress only
    after busy falls.
-5. Keep the SMU in local sense until the path is made and the sense lead has charged (about 20 us
+6. Keep the SMU in local sense until the path is made and the sense lead has charged (about 20 us
    for the first path after power-up, 5 us after), then switch to Kelvin sense.
-6. End the stress and let the precharge hold the line before you break the path, because the
+7. End the stress and let the precharge hold the line before you break the path, because the
    falling switch gates can pull a floating line down by up to about 1 V.
 
 ## Results
@@ -71,12 +88,12 @@ Each cell gives the figure, its netlist mark and its run in parentheses. The las
 | bit-line voltage error at the sense pad with 50 uA forced | at most 2 mV | 0.0032 S (A) | 0.0037 S (A) | 0.0036 S (A) | 0.0025 S (A) | 0.0058 S (A) | sf_hot (met) |
 | current error from the force pad to the bit-line, 1 to 100 uA | at most 1 % | 0.0093 S (A) | 0.0091 S (A) | 0.0428 S (A) | 0.0083 S (A) | 0.0716 S (A) | sf_hot (met) |
 | force-path resistance over 0 to 1.98 V | at most 3 kOhm at ss_cold |  | 1.76 S (A) |  |  |  | ss_cold (met) |
-| SRRV of four named cells through the tree against direct bit-line probing | at most 10 mV | 2.62 S (A) | 2.54 S (A) | 1.75 S (A) | 2.06 S (A) | 0.5 S (A) | tt (met) |
-| WWTV of four named cells through the tree against direct bit-line probing | at most 10 mV | 1.64 S (A) | 0.508 S (A) | 2.81 S (A) | 1.3 S (A) | 1.24 S (A) | ff_hot (met) |
-| as srrv_match, with local mismatch (sample 5) | at most 10 mV at tt | 0.812 S (A) |  |  |  |  | tt (met) |
+| SRRV of four named cells through the tree against direct bit-line probing | at most 10 mV | 2.73 S (A) | 0.826 S (A) | 1.03 S (A) | 2.09 S (A) | 0.345 S (A) | tt (met) |
+| WWTV of four named cells through the tree against direct bit-line probing | at most 10 mV | 1.33 S (A) | 0.508 S (A) | 2.81 S (A) | 1.12 S (A) | 1.18 S (A) | ff_hot (met) |
+| as srrv_match, with local mismatch (sample 4) | at most 10 mV at tt | 1082.6 S (A) |  |  |  |  | tt (not met) |
 | as wwtv_match, with local mismatch (sample 5) | at most 10 mV at tt | 2.76 S (A) |  |  |  |  | tt (met) |
 | on a select change, the smallest over time of the larger of the old and new path resistances | at least 1 MOhm | 5.19 S (A) | 5.69 S (A) | 5.6 S (A) | 3.9 S (A) | 7.71 S (A) | fs_cold (met) |
-| idle current from all supplies, taken from a transient | at most 200 nA at tt | 1.96 S (A) |  |  |  |  | tt (met) |
+| idle current from all supplies, taken from a transient | at most 200 nA at tt | 2.06 S (A) |  |  |  |  | tt (met) |
 | off leakage, stretch goal | at most 0.5 nA at ff_hot |  |  | 0.432 S (A) |  |  | ff_hot (met, stretch) |
 | off-state load added to each bit-line | at most 30 fF | 13.53 S (A) | 13.01 S (A) | 16.12 S (A) | 13.11 S (A) | 16.79 S (A) | sf_hot (met, stretch) |
 | path resistance of the Verilog-A model against the transistors over 0 to 1.98 V | at most 10 % | 0.0933 S (A) | 0.383 S (A) | 0.0699 S (A) | 0.0532 S (A) | 0.253 S (A) | ss_cold (met) |
@@ -98,13 +115,22 @@ Each cell gives the figure, its netlist mark and its run in parentheses. The las
 | FORCE pad away from the SMU set point while no path is made | at most 200 mV | 54.06 S (A) | 48.65 S (A) | 59.47 S (A) | 48.65 S (A) | 48.65 S (A) | ff_hot (met) |
 | bit-lines that leave 0 V minus 0.1 V to VDD plus 0.1 V during the run | at most 0 lines | 0 S (A) | 0 S (A) | 0 S (A) | 0 S (A) | 0 S (A) | tt (met) |
 | cells without a full level after the pattern write, counted before the idle average | at most 0 cells | 0 S (A) | 0 S (A) | 0 S (A) | 0 S (A) | 0 S (A) | tt (met) |
+| current from VNEG at idle, counted in the idle row's total, with a tenth of that row's limit as its own bound | at most 20 nA | 0.0493 S (A) | 0.0022 S (A) | 3.87 S (A) | 0.00099 S (A) | 6.78 S (A) | sf_hot (met) |
+| the function run with VNEG at 0 V (vneg=0) | at most 0 bits at tt | 0 S (A) |  |  |  |  | tt (met) |
+| selected word-line against VWL in DC from 0.3 V to VDD + 0.4 V, VNEG at -0.3 V | at most 10 mV | 0.0436 S (A) | 0.286 S (A) | 0.0454 S (A) | 0.006 S (A) | 1.72 S (A) | sf_hot (met) |
+| unselected word-line over the whole VWL sweep from 0 V to VDD + 0.4 V in DC (vneg=0) | at most 20 mV at sf_hot, ff_hot |  |  | 0.003 S (A) |  | 0.0055 S (A) | sf_hot (met) |
+| select edges after which the shifter output or the word-line is not at its level within 50 ns, at VWL = VDD + 0.4 V and VDD (vneg=-0.5) | at most 0 edges at fs_cold, sf_hot |  |  |  | 0 S (A) | 0 S (A) | fs_cold (met) |
 | worst off leakage of the Verilog-A model against the transistors, at the corner and at a temperature outside the fit | at most 10 % | 0.611 S (A) | 1.84 S (A) | 1.17 S (A) | 0.446 S (A) | 5.26 S (A) | sf_hot (met) |
 | off-state bit-line load of the Verilog-A model against the transistors, at five biases and at the worst | at most 10 % | 2.42 S (A) | 1.29 S (A) | 5.39 S (A) | 1.08 S (A) | 5.62 S (A) | sf_hot (met) |
 | force-path resistance of the Verilog-A model over 0 to 1.98 V, fitted with slow transistors at 85 C and 1.98 V (temp=85 vdd=1.98) | at most 3 kOhm at ss_cold |  | 2.57 S (A) |  |  |  | ss_cold (met) |
 
+These rows are not met in the runs of this datasheet:
+
+- srrv_match_mismatch (as srrv_match, with local mismatch): 1082.6 mV at tt sample 4 in run A, against the limit of at most 10 mV at tt; not met.
+
 ## Path model
 
-The Verilog-A path model `bleta_path` is fitted at each corner to the transistors. The figures below are from `build/model/fit.json` (M). It was made by command make model (python3 -m bleta.model collect --corners tt,ss_cold,ff_hot,fs_cold,sf_hot), commit a3f0e2d, date 2026-12-24.
+The Verilog-A path model `bleta_path` is fitted at each corner to the transistors. The figures below are from `build/model/fit.json` (M). It was made by command make model (python3 -m bleta.model collect --corners tt,ss_cold,ff_hot,fs_cold,sf_hot), commit fec7f37, date 2026-12-24.
 
 | corner | R min (kOhm) | R max (kOhm) | largest leakage, 0 to 85 C (nA) | errors | run |
 |---|---|---|---|---|---|
@@ -122,11 +148,11 @@ The Verilog-A path model `bleta_path` is fitted at each corner to the transistor
 
 The curves show the force current of one cell as its supply is ramped, read through the multiplexer and by direct probing of the bit-line. The sudden drop is the trip point.
 
-SRRV of r3c7, blc side, at tt (run A): through the tree srrv blc: trip at 0.1022 V, 1697.8 mV (schematic), direct srrv blc: trip at 0.1003 V, 1699.8 mV (schematic).
+SRRV of r3c7, bl side, at tt (run A): through the tree srrv bl: trip at 0.1020 V, 1698.0 mV (schematic), direct srrv bl: trip at 0.1003 V, 1699.8 mV (schematic).
 
 ![SRRV through the tree and direct](datasheet_srrv.png)
 
-WWTV of r3c7, bl side, at tt (run A): through the tree wwtv bl: trip at 1.1044 V, 695.6 mV (schematic), direct wwtv bl: trip at 1.1031 V, 696.9 mV (schematic).
+WWTV of r3c7, blc side, at tt (run A): through the tree wwtv blc: trip at 1.1044 V, 695.6 mV (schematic), direct wwtv blc: trip at 1.1037 V, 696.3 mV (schematic).
 
 ![WWTV through the tree and direct](datasheet_wwtv.png)
 
@@ -188,10 +214,10 @@ The bench SMU model is an integrating loop with a DC gain of 12500, so the sense
 
 | source | error (mV) | share of limit | from |
 |---|---|---|---|
-| path resistance, Kelvin sense and leakage | 2.62 | 26 % | simulated difference with the whole circuit, srrv_match at tt, run A |
+| path resistance, Kelvin sense and leakage | 2.73 | 27 % | simulated difference with the whole circuit, srrv_match at tt, run A |
 | sense-resistor noise | 0.004 | 0.04 % | 3 x rms, taken as a trip shift of equal size, sense_noise at sf_hot, run A |
 | bench SMU | none |  | the same SMU model serves both paths, so it is inside the simulated difference |
-| total | 2.63 | 26 % | within the limit of 10 mV |
+| total | 2.73 | 27 % | within the limit of 10 mV |
 
 ### WWTV through the tree against direct
 
@@ -206,6 +232,6 @@ The bench SMU model is an integrating loop with a DC gain of 12500, so the sense
 
 | run | command | commit | date | folder |
 |---|---|---|---|---|
-| A | `signoff run signoff/bleta.toml -j 8` | a3f0e2d | 2026-12-24 | `build/signoff/bleta` |
+| A | `signoff run signoff/bleta.toml -j 8` | fec7f37 | 2026-12-24 | `build/signoff/bleta` |
 
 The model figures are from `build/model/fit.json`. Each corner of the model names its own run folder in the path model table.
