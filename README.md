@@ -66,7 +66,7 @@ SRAM array and periphery have no layout.
 
 - K: `.ci/run` on a clean clone of commit fec7f37 (the circuit of every row, the word-line boost
   shifter and driver in each row) with an empty HOME, on 2026-12-24: exit 0, 291.3 CPU-minutes
-  (52 minutes on 8 cores). `signoff run signoff/slice.toml` ended SIGNOFF PASS, and `signoff run
+  (47 minutes on 8 cores). `signoff run signoff/slice.toml` ended SIGNOFF PASS, and `signoff run
   signoff/bleta.toml` ended SIGNOFF OPEN with 38 of 39 rows and 4 of 4 planted faults: the one
   open row is `srrv_match_mismatch`, which is not met and stands in the pending list. The run then
   made the path model and the datasheet; the committed `doc/datasheet.md` and its plots are the
@@ -369,7 +369,7 @@ signoff/bleta.toml BENCH --corner tt` on an earlier commit of 2026-12-23, whose 
 same. Those of wlshift, srrv, wwtv, idle and func are the wall-clock times of each ngspice run in
 run K, from its deck's writing to its last output file; each ngspice run has one thread, and eight
 ran at once on an 8-core machine. In the whole of run K srrv took about 121 minutes, wwtv 56, func
-64 (with its run at VNEG 0 V) and idle 18, and `.ci/run` printed 291.3 CPU-minutes in all (52
+64 (with its run at VNEG 0 V) and idle 18, and `.ci/run` printed 291.3 CPU-minutes in all (47
 minutes on 8 cores), over the 200 set for CI: the item `ci_cpu_budget` of the pending list gives
 the attempts.
 The bench SMU (`benches/lib/smu.spice`) is equipment outside the IP: an integrating loop that
